@@ -1,0 +1,101 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from tankcells import draw, tech
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One multi-finger transistor as placed and as netlisted."""
+
+    name: str
+    model: str
+    finger_um: float
+    l_um: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    @property
+    def w_um(self):
+        return round(self.finger_um * self.fingers, 6)
+
+    def pcell_parameters(self):
+        return {
+            "model": self.model,
+            "w": f"{self.w_um:g}u",
+            "l": f"{self.l_um:g}u",
+            "ng": str(self.fingers),
+            "m": "1",
+        }
+
+    def check(self):
+        step = tech.grid() * 2
+        if self.finger_um < 0.3 - 1e-9:
+            raise tech.TechError(f"{self.name}: finger {self.finger_um} um is under 0.3 um")
+        if abs(self.finger_um / step - round(self.finger_um / step)) > 1e-6:
+            raise tech.TechError(f"{self.name}: finger {self.finger_um} um is no multiple of 10 nm")
+        if self.fingers < 1:
+            raise tech.TechError(f"{self.name}: needs at least one finger")
+
+
+@dataclass(frozen=True)
+class Placed:
+    """Where a placed transistor's strips and gates lie, in um of the parent cell."""
+
+    device: Mos
+    strips: tuple
+    gates: tuple
+    bottom: float
+    top: float
+    active_left: float
+    active_right: float
+
+    @property
+    def left(self):
+        return self.strips[0][0]
+
+    @property
+    def right(self):
+        return self.strips[-1][1]
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+
+def _columns(region, dbu):
+    merged = region.merged()
+    return tuple(sorted((round(p.bbox().left * dbu, 6), round(p.bbox().right * dbu, 6)) for p in merged.each()))
+
+
+def place_mos(cell, device, x, y):
+    """Place the kit's PCell with its active area's lower left corner at (x, y)."""
+    device.check()
+    layout = cell.layout()
+    variant = layout.create_cell(device.model.split("_")[-1], tech.PCELL_LIBRARY, device.pcell_parameters())
+    if variant is None:
+        raise tech.TechError(f"{device.name}: PCell {device.model} did not build")
+    active = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, "Activ.drawing")))
+    if active.is_empty():
+        raise tech.TechError(f"{device.name}: PCell drew no active area")
+    origin = active.bbox()
+    offset = db.Trans(draw.units(x) - origin.left, draw.units(y) - origin.bottom)
+    cell.insert(db.CellInstArray(variant.cell_index(), offset))
+
+    dbu = layout.dbu
+    metal = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, "Metal1.drawing"))).transformed(offset)
+    poly = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, "GatPoly.drawing"))).transformed(offset)
+    strips = _columns(metal, dbu)
+    gates = _columns(poly, dbu)
+    if len(strips) != device.fingers + 1 or len(gates) != device.fingers:
+        raise tech.TechError(
+            f"{device.name}: PCell drew {len(strips)} strips and {len(gates)} gates for {device.fingers} fingers"
+        )
+    width = round(origin.width() * dbu, 6)
+    return Placed(device, strips, gates, y, round(y + device.finger_um, 6), x, round(x + width, 6))

@@ -1,0 +1,761 @@
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "design" / "hbvco.toml"
+DOC = ROOT / "doc" / "sizing.rst"
+
+KIT = "ihp-sg13g2"
+CORNERS = ("tt", "ss", "ff")
+NOISE_CORNERS = ("tt", "ss")
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS_K = 273.15
+GMID_COLUMNS = ("vgs", "id_per_um", "gm_per_um", "gm_over_id")
+GMID_GENERATOR = "python3 -m tankcells.gmid"
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizing:
+    # TANK
+    bondwire_nh: float
+    lead_nh: float
+    total_nh: float
+    bondwire_series_ohm: float
+    bondwire_q_reference: float
+    bondwire_q: float
+    bondwire_parallel_ohm: float
+    top_solved_pf: float
+    bottom_solved_pf: float
+    top_tt_pf: float
+    bottom_tt_pf: float
+    top_tt_mhz: float
+    bottom_tt_mhz: float
+    tuning_range_pf: float
+    tt_cmim_factor: float
+    ss_cmim_factor: float
+    ff_cmim_factor: float
+    tt_code0_mhz: float
+    ss_code0_mhz: float
+    ff_code0_mhz: float
+    tt_code255_mhz: float
+    ss_code255_mhz: float
+    ff_code255_mhz: float
+
+    # CAPBANK
+    capbank_range_pf: float
+    lsb_ff: float
+    capbank_off_ff: float
+    padding_low_parasitic_ff: float
+    padding_high_parasitic_ff: float
+    top_step_mhz: float
+    bottom_step_mhz: float
+    top_varactor_mhz: float
+    bottom_varactor_mhz: float
+    top_overlap_mhz: float
+    bottom_overlap_mhz: float
+
+    # BIAS AND AMPLITUDE
+    tt_tail_ma: float
+    ss_tail_ma: float
+    ff_tail_ma: float
+    tt_loss_ohm: float
+    ss_loss_ohm: float
+    ff_loss_ohm: float
+    tt_amplitude_v: float
+    ss_amplitude_v: float
+    ff_amplitude_v: float
+    tt_side_amplitude_v: float
+    ss_side_amplitude_v: float
+    ff_side_amplitude_v: float
+    tt_efficiency: float
+    ss_efficiency: float
+    ff_efficiency: float
+
+    # PAIR
+    gm_ms: float
+    drain_ma: float
+    gm_over_id: float
+    current_density_ua_per_um: float
+    pair_width_needed_um: float
+    pair_width_um: float
+    pair_fingers: int
+    pair_fingers_per_unit: int
+
+    # KVCO
+    band_factor: float
+    tt_band_factor: float
+    varactor_spread: float
+    varactor_slope_ff_per_v: float
+    varactor_slope_min_ff_per_v: float
+    varactor_slope_max_ff_per_v: float
+    tt_code0_kvco_mhz_per_v: float
+    ss_code0_kvco_mhz_per_v: float
+    ff_code0_kvco_mhz_per_v: float
+    tt_code255_kvco_mhz_per_v: float
+    ss_code255_kvco_mhz_per_v: float
+    ff_code255_kvco_mhz_per_v: float
+
+    # PHASE NOISE
+    tt_signal_mw: float
+    ss_signal_mw: float
+    tt_dc_mw: float
+    ss_dc_mw: float
+    tt_leeson_dbc: float
+    ss_leeson_dbc: float
+    tt_fom_dbc: float
+    ss_fom_dbc: float
+
+
+# PARAMETER ACCESS
+def _value(params, key):
+    node = params
+    for part in key.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise SizingError(f"missing parameter {key}")
+        node = node[part]
+    return node
+
+
+def _number(params, key, above=None, minimum=None, maximum=None):
+    value = _value(params, key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"parameter {key} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise SizingError(f"parameter {key} must be finite, got {value!r}")
+    if above is not None and not value > above:
+        raise SizingError(f"parameter {key} must be above {above:g}, got {value:g}")
+    if minimum is not None and value < minimum:
+        raise SizingError(f"parameter {key} must be at least {minimum:g}, got {value:g}")
+    if maximum is not None and value > maximum:
+        raise SizingError(f"parameter {key} must be at most {maximum:g}, got {value:g}")
+    return value
+
+
+def _integer(params, key, minimum):
+    value = _value(params, key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizingError(f"parameter {key} must be an integer, got {value!r}")
+    if value < minimum:
+        raise SizingError(f"parameter {key} must be at least {minimum}, got {value}")
+    return value
+
+
+def _text(params, key):
+    value = _value(params, key)
+    if not isinstance(value, str) or not value:
+        raise SizingError(f"parameter {key} must be a non-empty string, got {value!r}")
+    return value
+
+
+def _per_corner(params, key, **limits):
+    if not isinstance(_value(params, key), dict):
+        raise SizingError(f"parameter {key} must be a table with one value for each of {', '.join(CORNERS)}")
+    return {corner: _number(params, f"{key}.{corner}", **limits) for corner in CORNERS}
+
+
+def _corner_name(params, key):
+    name = _text(params, key)
+    if name not in _value(params, "corners"):
+        raise SizingError(f"parameter {key} names corner {name!r}, which is not in [corners]")
+    if name not in CORNERS:
+        raise SizingError(f"parameter {key} names corner {name!r}, the sizing covers {', '.join(CORNERS)} only")
+    return name
+
+
+def _path(params, key):
+    text = os.path.expandvars(_text(params, key))
+    if "$" in text:
+        raise SizingError(f"parameter {key} names an unset environment variable in {text}")
+    return Path(text)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read parameter file {path}: {error.strerror}") from error
+    try:
+        params = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"parameter file {path} is not valid TOML: {error}") from error
+
+    # resolve relative file names against the parameter file
+    for section, key in (("kit", "cap_corner_lib"), ("pair", "gmid_table")):
+        value = params.get(section, {}).get(key)
+        if isinstance(value, str) and value and not value.startswith("$") and not Path(value).is_absolute():
+            params[section][key] = str(path.resolve().parent / value)
+    return params
+
+
+# KIT AND TABLE FILES
+_SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+_SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+_CPARA = re.compile(r"^\s*\.param\s+cap_cpara\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_cap_factors(path, names):
+    """cap_cmim factor of each cap corner name, relative to the kit's typ section."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read kit corner file {path}: {error.strerror}") from error
+
+    values = {}
+    section = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if match := _SECTION.match(line):
+            section = match.group(1).lower()
+        elif _SECTION_END.match(line):
+            section = None
+        elif section and (match := _CPARA.match(line)):
+            try:
+                values[section] = float(match.group(1))
+            except ValueError:
+                raise SizingError(f"kit corner file {path} line {number} has an unparsable cap_cpara "
+                                  f"{match.group(1)!r} in section {section}") from None
+
+    factors = {}
+    for name in ("typ", *names):
+        section = f"cap_{name}".lower()
+        if section not in values:
+            raise SizingError(f"kit corner file {path} has no section {section} with cap_cpara")
+        if not values[section] > 0:
+            raise SizingError(f"kit corner file {path} has a cap_cpara of {values[section]:g} in section {section}")
+        factors[name] = values[section] / values["cap_typ"]
+    return factors
+
+
+def read_gmid_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"cannot read gm/Id table {path}: {error.strerror}, run {GMID_GENERATOR}") from error
+    if len(lines) < 2 or not lines[0].startswith("#") or GMID_GENERATOR not in lines[0]:
+        raise SizingError(f"gm/Id table {path} does not start with the line naming {GMID_GENERATOR}")
+
+    conditions = {}
+    for word in lines[0].split():
+        if "=" in word:
+            name, _, value = word.partition("=")
+            conditions[name] = value
+
+    rows = list(csv.reader(lines[1:]))
+    if tuple(rows[0]) != GMID_COLUMNS:
+        raise SizingError(f"gm/Id table {path} must have the columns {', '.join(GMID_COLUMNS)}")
+    try:
+        table = np.array([[float(cell) for cell in row] for row in rows[1:]])
+    except ValueError as error:
+        raise SizingError(f"gm/Id table {path} has an unparsable value: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(GMID_COLUMNS):
+        raise SizingError(f"gm/Id table {path} needs at least three full rows")
+    if not np.all(np.isfinite(table)) or not np.all(np.diff(table[:, 0]) > 0):
+        raise SizingError(f"gm/Id table {path} needs finite values and a rising vgs column")
+    return conditions, table
+
+
+def _check_gmid_conditions(path, conditions, expected):
+    for name, value in expected.items():
+        if name not in conditions:
+            raise SizingError(f"gm/Id table {path} does not state its {name}, run {GMID_GENERATOR}")
+        try:
+            same = math.isclose(float(conditions[name]), float(value), rel_tol=1e-9)
+        except ValueError:
+            same = conditions[name] == str(value)
+        if not same:
+            raise SizingError(f"gm/Id table {path} was made for {name}={conditions[name]}, "
+                              f"the parameters give {value}, run {GMID_GENERATOR}")
+
+
+def current_density_at(table, gm_over_id):
+    """Drain current per um of width at a gm/Id, taken on the strong-inversion side of the peak."""
+    peak = int(np.argmax(table[:, 3]))
+    side = table[peak:]
+    if not np.all(np.diff(side[:, 3]) < 0):
+        raise SizingError("gm/Id table does not fall monotonically above its peak")
+    if gm_over_id > side[0, 3]:
+        raise SizingError(f"the pair needs a gm/Id of {gm_over_id:.2f}, above the table's largest {side[0, 3]:.2f}")
+    if gm_over_id < side[-1, 3]:
+        raise SizingError(f"the pair needs a gm/Id of {gm_over_id:.2f}, below the table's smallest {side[-1, 3]:.2f}")
+
+    # interpolate in log current, which is near linear in moderate inversion
+    log_density = np.interp(gm_over_id, side[::-1, 3], np.log(side[::-1, 1]))
+    return float(np.exp(log_density))
+
+
+# HAND FORMULAS
+def bondwire_series_ohm(l_h, q, f_hz):
+    return 2 * math.pi * f_hz * l_h / q
+
+
+def inductor_q(l_h, r_ohm, f_hz):
+    return 2 * math.pi * f_hz * l_h / r_ohm
+
+
+def parallel_loss_ohm(q, f_hz, l_h):
+    return q * 2 * math.pi * f_hz * l_h
+
+
+def tank_capacitance_pf(f_hz, l_h):
+    return 1e12 / ((2 * math.pi * f_hz) ** 2 * l_h)
+
+
+def tank_frequency_hz(c_pf, l_h):
+    return 1 / (2 * math.pi * math.sqrt(l_h * c_pf * 1e-12))
+
+
+def capacitance_factor(mim_share, cmim_factor, other_factor):
+    return mim_share * cmim_factor + (1 - mim_share) * other_factor
+
+
+def step_mhz(f_mhz, delta_pf, c_pf):
+    return f_mhz / 2 * delta_pf / c_pf
+
+
+def differential_amplitude_v(tail_a, r_ohm):
+    return 2 / math.pi * tail_a * r_ohm
+
+
+def tank_efficiency(amplitude_v, r_ohm, tail_a, vdd_v):
+    return amplitude_v ** 2 / (2 * r_ohm) / (tail_a * vdd_v)
+
+
+def check_efficiency(corner, amplitude_v, r_ohm, tail_a, vdd_v):
+    efficiency = tank_efficiency(amplitude_v, r_ohm, tail_a, vdd_v)
+    if efficiency > 1:
+        raise SizingError(f"at {corner} a differential amplitude of {amplitude_v:.3f} V into {r_ohm:.1f} ohm "
+                          f"needs {100 * efficiency:.1f}% of the DC power, more than the supply gives")
+    return efficiency
+
+
+def kvco_hz_per_v(f_hz, l_h, slope_f_per_v):
+    return 2 * math.pi ** 2 * l_h * f_hz ** 3 * slope_f_per_v
+
+
+def leeson_dbc(q, amplitude_v, r_ohm, noise_factor, temp_k, f0_hz, offset_hz):
+    signal_w = amplitude_v ** 2 / (2 * r_ohm)
+    floor = 2 * noise_factor * BOLTZMANN * temp_k / signal_w
+    return 10 * math.log10(floor * (1 + (f0_hz / (2 * q * offset_hz)) ** 2))
+
+
+def fom_dbc(phase_noise_dbc, f0_hz, offset_hz, dc_w):
+    return phase_noise_dbc - 20 * math.log10(f0_hz / offset_hz) + 10 * math.log10(dc_w / 1e-3)
+
+
+def fingers_for(width_um, finger_um, units_per_device):
+    step = 2 * units_per_device
+    fingers = math.ceil(width_um / finger_um - 1e-9)
+    return step * math.ceil(fingers / step)
+
+
+# SIZING
+def _corners(params):
+    if not isinstance(_value(params, "corners"), dict):
+        raise SizingError("parameter corners must be a table of corners")
+    corners = {}
+    for name in CORNERS:
+        key = f"corners.{name}"
+        corners[name] = {
+            "process": _text(params, f"{key}.process"),
+            "vdd": _number(params, f"{key}.vdd", above=0),
+            "temp": _number(params, f"{key}.temp", above=-ZERO_CELSIUS_K),
+            "cap": _text(params, f"{key}.cap"),
+        }
+    return corners
+
+
+def size(params):
+    kit = _text(params, "kit.name")
+    if kit != KIT:
+        raise SizingError(f"parameter kit.name is {kit!r}, the sizing knows only {KIT}")
+    corners = _corners(params)
+    caps = read_cap_factors(_path(params, "kit.cap_corner_lib"), sorted({c["cap"] for c in corners.values()}))
+    cmim = {name: caps[corner["cap"]] for name, corner in corners.items()}
+
+    # INDUCTANCE AND BONDWIRE LOSS
+    bondwire_h = _number(params, "tank.bondwire_nh", above=0) * 1e-9
+    bondwire_q_ref = _number(params, "tank.bondwire_q", above=0)
+    bondwire_f_ref = _number(params, "tank.bondwire_q_freq_ghz", above=0) * 1e9
+    lead_h = 2 * _number(params, "tank.lead_length_um", minimum=0) * _number(params, "tank.lead_ph_per_um", minimum=0) * 1e-12
+    total_h = bondwire_h + lead_h
+    q_freq = _number(params, "tank.q_freq_ghz", above=0) * 1e9
+
+    series_ohm = bondwire_series_ohm(bondwire_h, bondwire_q_ref, bondwire_f_ref)
+    bondwire_q = inductor_q(bondwire_h, series_ohm, q_freq)
+    bondwire_parallel = parallel_loss_ohm(bondwire_q, q_freq, bondwire_h)
+
+    # BAND ENDS FROM THE CORNER ENDS
+    f_top_limit = _number(params, "tank.f_top_limit_mhz", above=0)
+    f_bottom_limit = _number(params, "tank.f_bottom_limit_mhz", above=0)
+    if not f_top_limit > f_bottom_limit:
+        raise SizingError("parameter tank.f_top_limit_mhz must be above tank.f_bottom_limit_mhz")
+    margin = _number(params, "tank.model_margin_pct", minimum=0, maximum=50) / 100
+    top_corner = _corner_name(params, "tank.top_corner")
+    bottom_corner = _corner_name(params, "tank.bottom_corner")
+    mim_top = _number(params, "tank.mim_share_top", minimum=0, maximum=1)
+    mim_bottom = _number(params, "tank.mim_share_bottom", minimum=0, maximum=1)
+    other = _per_corner(params, "tank.other_cap_factor", above=0)
+
+    top_factor = {c: capacitance_factor(mim_top, cmim[c], other[c]) for c in CORNERS}
+    bottom_factor = {c: capacitance_factor(mim_bottom, cmim[c], other[c]) for c in CORNERS}
+    top_target = f_top_limit * (1 + margin)
+    bottom_target = f_bottom_limit * (1 - margin)
+    top_solved = tank_capacitance_pf(top_target * 1e6, total_h)
+    bottom_solved = tank_capacitance_pf(bottom_target * 1e6, total_h)
+    top_tt = top_solved / top_factor[top_corner]
+    bottom_tt = bottom_solved / bottom_factor[bottom_corner]
+
+    code0 = {c: tank_frequency_hz(top_tt * top_factor[c], total_h) / 1e6 for c in CORNERS}
+    code255 = {c: tank_frequency_hz(bottom_tt * bottom_factor[c], total_h) / 1e6 for c in CORNERS}
+    slowest = min(CORNERS, key=code0.get)
+    fastest = max(CORNERS, key=code255.get)
+    if code0[slowest] < top_target * (1 - 1e-9):
+        raise SizingError(f"code 0 at {slowest} reaches {code0[slowest]:.1f} MHz, below the {top_target:.1f} MHz "
+                          f"solved at {top_corner}, so tank.top_corner must be the slowest corner")
+    if code255[fastest] > bottom_target * (1 + 1e-9):
+        raise SizingError(f"code 255 at {fastest} reaches {code255[fastest]:.1f} MHz, above the "
+                          f"{bottom_target:.1f} MHz solved at {bottom_corner}, so tank.bottom_corner must be "
+                          f"the fastest corner")
+    tuning_range = bottom_tt - top_tt
+
+    # CAPBANK
+    bits = _integer(params, "capbank.bits", minimum=1)
+    on_off = _number(params, "capbank.on_off_ratio", above=1)
+    parasitic_low = _number(params, "capbank.parasitic_ff.low", minimum=0) / 1e3
+    parasitic_high = _number(params, "capbank.parasitic_ff.high", minimum=0) / 1e3
+    if parasitic_low > parasitic_high:
+        raise SizingError("parameter capbank.parasitic_ff.low must not exceed capbank.parasitic_ff.high")
+    varactor_range = _number(params, "varactor.range_ff", minimum=0) / 1e3
+    varactor_min = _number(params, "varactor.min_ff", minimum=0) / 1e3
+    vctrl_min = _number(params, "varactor.vctrl_min")
+    vctrl_max = _number(params, "varactor.vctrl_max")
+    if not vctrl_max > vctrl_min:
+        raise SizingError("parameter varactor.vctrl_max must be above varactor.vctrl_min")
+
+    capbank_range = tuning_range - varactor_range
+    if not capbank_range > 0:
+        raise SizingError(f"the varactor range of {1e3 * varactor_range:.1f} fF covers the whole tuning range "
+                          f"of {1e3 * tuning_range:.1f} fF, so the capbank has nothing to switch")
+    lsb = capbank_range / (2 ** bits - 1)
+    capbank_off = capbank_range / (on_off - 1)
+    padding = {}
+    for end, parasitic in (("low", parasitic_low), ("high", parasitic_high)):
+        padding[end] = top_tt - parasitic - capbank_off - varactor_min
+        if padding[end] < 0:
+            raise SizingError(f"the tank cannot reach the top of the band with the {end} parasitic estimate, "
+                              f"code 0 needs {1e3 * top_tt:.1f} fF and the parasitics, capbank off state and "
+                              f"varactor minimum already give {1e3 * (top_tt - padding[end]):.1f} fF")
+
+    steps = {end: step_mhz(f, lsb, c) for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
+    varactor_mhz = {end: step_mhz(f, varactor_range, c)
+                    for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
+    overlap = {end: varactor_mhz[end] - steps[end] for end in steps}
+    for end, value in overlap.items():
+        if value < 0:
+            raise SizingError(f"one LSB at the {end} of the band moves {steps[end]:.2f} MHz, more than the "
+                              f"varactor's {varactor_mhz[end]:.2f} MHz, so adjacent codes leave a gap")
+
+    # BIAS, LOSS AND AMPLITUDE
+    tail_tt = _number(params, "bias.tail_ma_tt", above=0) / 1e3
+    tail_factor = _per_corner(params, "bias.tail_factor", above=0)
+    loaded_q = _per_corner(params, "tank.loaded_q", above=0)
+    tail = {c: tail_tt * tail_factor[c] for c in CORNERS}
+    loss = {c: parallel_loss_ohm(loaded_q[c], q_freq, total_h) for c in CORNERS}
+    amplitude = {c: differential_amplitude_v(tail[c], loss[c]) for c in CORNERS}
+    efficiency = {c: check_efficiency(c, amplitude[c], loss[c], tail[c], corners[c]["vdd"]) for c in CORNERS}
+
+    # PAIR
+    startup_margin = _number(params, "pair.startup_margin", above=0)
+    pair_corner = _corner_name(params, "pair.sizing_corner")
+    l_um = _number(params, "pair.l_um", above=0)
+    finger_um = _number(params, "pair.finger_um", above=0)
+    units = _integer(params, "pair.units_per_device", minimum=1)
+    gmid_path = _path(params, "pair.gmid_table")
+
+    gm = startup_margin * 2 / loss[pair_corner]
+    drain = tail[pair_corner] / 2
+    gm_over_id = gm / drain
+    conditions, table = read_gmid_table(gmid_path)
+    _check_gmid_conditions(gmid_path, conditions, {
+        "l_um": l_um,
+        "finger_um": finger_um,
+        "process": corners[pair_corner]["process"],
+        "temp": corners[pair_corner]["temp"],
+    })
+    density = current_density_at(table, gm_over_id)
+    width_needed = drain / density
+    fingers = fingers_for(width_needed, finger_um, units)
+
+    # KVCO
+    kvco_min = _number(params, "kvco.min_mhz_per_v", above=0)
+    kvco_max = _number(params, "kvco.max_mhz_per_v", above=kvco_min)
+    slope = varactor_range / (vctrl_max - vctrl_min) * 1e-12
+    code0_max = max(code0.values()) * 1e6
+    code255_min = min(code255.values()) * 1e6
+    band = (code0_max / code255_min) ** 3
+    slope_max = kvco_max * 1e6 / kvco_hz_per_v(code0_max, total_h, 1.0)
+    slope_min = kvco_min * 1e6 / kvco_hz_per_v(code255_min, total_h, 1.0)
+
+    # PHASE NOISE
+    noise_factor = _number(params, "phase_noise.noise_factor", minimum=1)
+    offset = _number(params, "phase_noise.offset_hz", above=0)
+    f0 = _number(params, "phase_noise.f0_ghz", above=0) * 1e9
+    leeson = {c: leeson_dbc(loaded_q[c], amplitude[c], loss[c], noise_factor,
+                            corners[c]["temp"] + ZERO_CELSIUS_K, f0, offset) for c in NOISE_CORNERS}
+    dc = {c: tail[c] * corners[c]["vdd"] for c in NOISE_CORNERS}
+
+    values = {
+        "bondwire_nh": bondwire_h * 1e9,
+        "lead_nh": lead_h * 1e9,
+        "total_nh": total_h * 1e9,
+        "bondwire_series_ohm": series_ohm,
+        "bondwire_q_reference": inductor_q(bondwire_h, series_ohm, bondwire_f_ref),
+        "bondwire_q": bondwire_q,
+        "bondwire_parallel_ohm": bondwire_parallel,
+        "top_solved_pf": top_solved,
+        "bottom_solved_pf": bottom_solved,
+        "top_tt_pf": top_tt,
+        "bottom_tt_pf": bottom_tt,
+        "top_tt_mhz": code0["tt"],
+        "bottom_tt_mhz": code255["tt"],
+        "tuning_range_pf": tuning_range,
+        "capbank_range_pf": capbank_range,
+        "lsb_ff": lsb * 1e3,
+        "capbank_off_ff": capbank_off * 1e3,
+        "padding_low_parasitic_ff": padding["low"] * 1e3,
+        "padding_high_parasitic_ff": padding["high"] * 1e3,
+        "top_step_mhz": steps["top"],
+        "bottom_step_mhz": steps["bottom"],
+        "top_varactor_mhz": varactor_mhz["top"],
+        "bottom_varactor_mhz": varactor_mhz["bottom"],
+        "top_overlap_mhz": overlap["top"],
+        "bottom_overlap_mhz": overlap["bottom"],
+        "gm_ms": gm * 1e3,
+        "drain_ma": drain * 1e3,
+        "gm_over_id": gm_over_id,
+        "current_density_ua_per_um": density * 1e6,
+        "pair_width_needed_um": width_needed,
+        "pair_width_um": fingers * finger_um,
+        "pair_fingers": fingers,
+        "pair_fingers_per_unit": fingers // units,
+        "band_factor": band,
+        "tt_band_factor": (code0["tt"] / code255["tt"]) ** 3,
+        "varactor_spread": (kvco_max / kvco_min) / band,
+        "varactor_slope_ff_per_v": slope * 1e15,
+        "varactor_slope_min_ff_per_v": slope_min * 1e15,
+        "varactor_slope_max_ff_per_v": slope_max * 1e15,
+    }
+    for c in CORNERS:
+        values[f"{c}_cmim_factor"] = cmim[c]
+        values[f"{c}_code0_mhz"] = code0[c]
+        values[f"{c}_code255_mhz"] = code255[c]
+        values[f"{c}_tail_ma"] = tail[c] * 1e3
+        values[f"{c}_loss_ohm"] = loss[c]
+        values[f"{c}_amplitude_v"] = amplitude[c]
+        values[f"{c}_side_amplitude_v"] = amplitude[c] / 2
+        values[f"{c}_efficiency"] = efficiency[c]
+        values[f"{c}_code0_kvco_mhz_per_v"] = kvco_hz_per_v(code0[c] * 1e6, total_h, slope) / 1e6
+        values[f"{c}_code255_kvco_mhz_per_v"] = kvco_hz_per_v(code255[c] * 1e6, total_h, slope) / 1e6
+    for c in NOISE_CORNERS:
+        values[f"{c}_signal_mw"] = amplitude[c] ** 2 / (2 * loss[c]) * 1e3
+        values[f"{c}_dc_mw"] = dc[c] * 1e3
+        values[f"{c}_leeson_dbc"] = leeson[c]
+        values[f"{c}_fom_dbc"] = fom_dbc(leeson[c], f0, offset, dc[c])
+    return Sizing(**values)
+
+
+# DOCUMENT
+def _table(header, rows):
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def _section(title, paragraphs, *tables):
+    parts = [f"{title}\n{'-' * len(title)}"] + list(paragraphs) + list(tables)
+    return "\n\n".join(parts)
+
+
+def render(params, sizing):
+    s = sizing
+    top_corner = params["tank"]["top_corner"]
+    bottom_corner = params["tank"]["bottom_corner"]
+    pair_corner = params["pair"]["sizing_corner"]
+    margin = params["tank"]["model_margin_pct"]
+    parasitic = params["capbank"]["parasitic_ff"]
+    vctrl = f"{params['varactor']['vctrl_min']:.1f} to {params['varactor']['vctrl_max']:.1f} V"
+    q_freq = params["tank"]["q_freq_ghz"]
+    pn = params["phase_noise"]
+
+    head = [
+        ".. Generated by python3 -m tankcells.sizing from design/hbvco.toml. Do not edit.",
+        "Hand sizing\n===========",
+        "We size the tank, the capbank, the bias and the pair from the block parameters. The tank is solved "
+        "from the corner ends, not from tt alone, and every figure below is checked against a hand "
+        "calculation by the sizing tests.",
+    ]
+
+    tank = _section(
+        "Tank",
+        [f"The bondwire and the two pad-to-bank leads are in series, and the tank uses their sum. Code 0 at "
+         f"{params['varactor']['vctrl_max']:.1f} V is solved at {top_corner} to reach the top limit, and code "
+         f"255 at {params['varactor']['vctrl_min']:.1f} V at {bottom_corner} to reach the bottom limit, each "
+         f"with {margin:g}% kept for model error. The cap_cmim factor of each corner is read from the kit's "
+         f"capacitor corner file."],
+        _table(["Quantity (differential)", "Value"], [
+            ["bondwire inductance", f"{s.bondwire_nh:.3f} nH"],
+            ["lead inductance, both leads", f"{s.lead_nh:.3f} nH"],
+            ["tank inductance", f"{s.total_nh:.3f} nH"],
+            ["bondwire series resistance", f"{s.bondwire_series_ohm:.4f} ohm"],
+            [f"bondwire Q at {params['tank']['bondwire_q_freq_ghz']:g} GHz", f"{s.bondwire_q_reference:.1f}"],
+            [f"bondwire Q at {q_freq:g} GHz", f"{s.bondwire_q:.1f}"],
+            [f"bondwire parallel loss at {q_freq:g} GHz", f"{s.bondwire_parallel_ohm:.0f} ohm"],
+            [f"C at code 0, {top_corner}", f"{s.top_solved_pf:.4f} pF"],
+            ["C at code 0, tt", f"{s.top_tt_pf:.4f} pF"],
+            [f"C at code 255, {bottom_corner}", f"{s.bottom_solved_pf:.4f} pF"],
+            ["C at code 255, tt", f"{s.bottom_tt_pf:.4f} pF"],
+            ["tuning range at tt", f"{s.tuning_range_pf:.4f} pF"],
+        ]),
+        _table(["Corner", "cap_cmim factor", "Code 0 (MHz)", "Code 255 (MHz)"], [
+            [c, f"{getattr(s, f'{c}_cmim_factor'):.3f}", f"{getattr(s, f'{c}_code0_mhz'):.1f}",
+             f"{getattr(s, f'{c}_code255_mhz'):.1f}"] for c in CORNERS
+        ]),
+    )
+
+    capbank = _section(
+        "Capbank",
+        ["The capbank covers the tuning range less the varactor range. Its off state follows from the on/off "
+         "ratio of a switched unit, and the always-on padding section fills what the parasitics, the off "
+         "capacitance and the smallest varactor capacitance leave of code 0 at tt.",
+         f"One LSB step and the varactor range are converted to frequency at the tt band ends, over "
+         f"{vctrl}. The overlap is the varactor range less one step."],
+        _table(["Quantity (differential)", "Value"], [
+            ["capbank range", f"{s.capbank_range_pf:.4f} pF"],
+            ["LSB", f"{s.lsb_ff:.3f} fF"],
+            ["capbank off capacitance", f"{s.capbank_off_ff:.1f} fF"],
+            [f"padding with {parasitic['low']:g} fF of parasitics", f"{s.padding_low_parasitic_ff:.1f} fF"],
+            [f"padding with {parasitic['high']:g} fF of parasitics", f"{s.padding_high_parasitic_ff:.1f} fF"],
+        ]),
+        _table(["Band end at tt", "LSB step (MHz)", "Varactor range (MHz)", "Overlap (MHz)"], [
+            ["top, code 0", f"{s.top_step_mhz:.2f}", f"{s.top_varactor_mhz:.1f}", f"{s.top_overlap_mhz:.1f}"],
+            ["bottom, code 255", f"{s.bottom_step_mhz:.2f}", f"{s.bottom_varactor_mhz:.1f}",
+             f"{s.bottom_overlap_mhz:.1f}"],
+        ]),
+    )
+
+    bias = _section(
+        "Bias and amplitude",
+        [f"The NMOS-only pair switches the whole tail current, so the differential amplitude is (2/pi) I R. "
+         f"R is the loaded parallel loss Q 2 pi f L at {q_freq:g} GHz. The efficiency is the tank power "
+         f"V0^2/(2R) over the DC power I VDD, and the sizing refuses any corner above 100%."],
+        _table(["Corner", "Tail (mA)", "Loaded Q", "Parallel loss (ohm)", "Differential (V)", "Per side (V)",
+                "Efficiency (%)"], [
+            [c, f"{getattr(s, f'{c}_tail_ma'):.2f}", f"{params['tank']['loaded_q'][c]:g}",
+             f"{getattr(s, f'{c}_loss_ohm'):.0f}", f"{getattr(s, f'{c}_amplitude_v'):.3f}",
+             f"{getattr(s, f'{c}_side_amplitude_v'):.3f}", f"{100 * getattr(s, f'{c}_efficiency'):.1f}"]
+            for c in CORNERS
+        ]),
+    )
+
+    pair = _section(
+        "Pair",
+        [f"Each pair transistor carries half the tail current at {pair_corner} and needs gm = "
+         f"{params['pair']['startup_margin']:g} x 2/R there. The current density at that gm/Id comes from "
+         f"the kit's sg13_lv_nmos at {pair_corner}, swept by {GMID_GENERATOR}. The width is rounded up to "
+         f"whole fingers, with an even count in each of the {params['pair']['units_per_device']} units "
+         f"of a device."],
+        _table(["Quantity (per device)", "Value"], [
+            ["gm", f"{s.gm_ms:.2f} mS"],
+            ["drain current", f"{s.drain_ma:.3f} mA"],
+            ["gm/Id", f"{s.gm_over_id:.2f} 1/V"],
+            ["current density", f"{s.current_density_ua_per_um:.2f} uA/um"],
+            ["width needed", f"{s.pair_width_needed_um:.2f} um"],
+            ["width drawn", f"{s.pair_width_um:g} um"],
+            ["fingers", f"{s.pair_fingers}"],
+            ["fingers per unit", f"{s.pair_fingers_per_unit}"],
+        ]),
+    )
+
+    kvco = _section(
+        "Kvco",
+        [f"Kvco = (f/2C) dC/dV grows as f cubed. The band factor is the cube of the highest code 0 frequency "
+         f"over the lowest code 255 frequency of all corners. The ratio of the {params['kvco']['min_mhz_per_v']:g} to "
+         f"{params['kvco']['max_mhz_per_v']:g} MHz/V window, divided by the band factor, is the spread left for "
+         f"the varactor's large-signal slope, and the slope window is the dC/dV that keeps both band ends "
+         f"inside the Kvco window. The slopes below use the varactor's mean dC/dV over {vctrl} at every corner."],
+        _table(["Quantity", "Value"], [
+            ["band factor over the corners", f"{s.band_factor:.3f}"],
+            ["band factor at tt", f"{s.tt_band_factor:.3f}"],
+            ["slope spread left for the varactor", f"{s.varactor_spread:.3f}"],
+            ["varactor slope window", f"{s.varactor_slope_min_ff_per_v:.1f} to {s.varactor_slope_max_ff_per_v:.1f} fF/V"],
+            ["varactor mean slope", f"{s.varactor_slope_ff_per_v:.1f} fF/V"],
+        ]),
+        _table(["Corner", "Code 0 (MHz/V)", "Code 255 (MHz/V)"], [
+            [c, f"{getattr(s, f'{c}_code0_kvco_mhz_per_v'):.0f}", f"{getattr(s, f'{c}_code255_kvco_mhz_per_v'):.0f}"]
+            for c in CORNERS
+        ]),
+    )
+
+    noise = _section(
+        "Phase noise",
+        [f"The Leeson estimate is L = 10 log10[(2FkT/Ps)(1 + (f0/(2 Q df))^2)] with Ps = V0^2/(2R), at "
+         f"{pn['offset_hz'] / 1e6:g} MHz from {pn['f0_ghz']:g} GHz with F = {pn['noise_factor']:g}. The FOM "
+         f"is L - 20 log10(f0/df) + 10 log10(Pdc/1 mW) with Pdc = I VDD. We expect silicon to lie 10 dB or "
+         f"more above these figures."],
+        _table(["Corner", "Ps (mW)", "Pdc (mW)", "L (dBc/Hz)", "FOM (dBc/Hz)"], [
+            [c, f"{getattr(s, f'{c}_signal_mw'):.3f}", f"{getattr(s, f'{c}_dc_mw'):.2f}",
+             f"{getattr(s, f'{c}_leeson_dbc'):.1f}", f"{getattr(s, f'{c}_fom_dbc'):.1f}"]
+            for c in NOISE_CORNERS
+        ]),
+    )
+
+    return "\n\n".join(head + [tank, capbank, bias, pair, kvco, noise]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tankcells.sizing")
+    parser.add_argument("--check", action="store_true", help="fail if doc/sizing.rst differs from a fresh render")
+    args = parser.parse_args(argv)
+
+    try:
+        params = load(PARAMETERS)
+        text = render(params, size(params))
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    if args.check:
+        if not DOC.is_file():
+            print(f"sizing: {DOC} is missing, run python3 -m tankcells.sizing", file=sys.stderr)
+            return 1
+        if DOC.read_text() != text:
+            print(f"sizing: {DOC} differs from a fresh render, run python3 -m tankcells.sizing", file=sys.stderr)
+            return 1
+        return 0
+
+    DOC.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
