@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build netlists sizing test pytest signoff clean
+.PHONY: all setup build netlists sizing test pytest signoff pair-startup clean
 
 all: setup build
 
@@ -27,6 +27,12 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run signoff/hbvco.toml
+
+# stand-in start-up transient of the pair, a benchmark outside CI
+pair-startup: build
+	mkdir -p build/pair_startup
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pair_startup/
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/pair_startup /usr/bin/time -v ngspice -b benches/pair_startup.sp
 
 clean:
 	rm -rf build

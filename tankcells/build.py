@@ -1,6 +1,5 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from tankcells import netlist, sizing, xcpair
@@ -8,19 +7,9 @@ from tankcells import netlist, sizing, xcpair
 DESIGN = Path("design/hbvco.toml")
 
 
-def design_parameters(path=DESIGN):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError as error:
-        raise SystemExit(f"design parameters missing: {path}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"design parameters unreadable: {path}: {error}") from error
-
-
 def pair_parameters(path=DESIGN):
-    design = design_parameters(path)
-    return xcpair.PairParams.from_design(design, sizing.size(sizing.load(path)))
+    design = sizing.load(path)
+    return xcpair.PairParams.from_design(design, sizing.size(design))
 
 
 def pair_netlist(params):

@@ -90,9 +90,9 @@ def deck(process, temp, l_um, finger_um):
 def generate(params):
     corner = sizing._corner_name(params, "pair.sizing_corner")
     process = sizing._text(params, f"corners.{corner}.process")
-    temp = sizing._number(params, f"corners.{corner}.temp")
-    l_um = sizing._number(params, "pair.l_um", above=0)
-    finger_um = sizing._number(params, "pair.finger_um", above=0)
+    temp = sizing.number(params, f"corners.{corner}.temp")
+    l_um = sizing.number(params, "pair.l_um", above=0)
+    finger_um = sizing.number(params, "pair.finger_um", above=0)
 
     text = run_ngspice(deck(process, temp, l_um, finger_um), ["sweep.txt"])["sweep.txt"]
     data = read_columns(text, 2, sweep_steps())

@@ -129,7 +129,7 @@ def _value(params, key):
     return node
 
 
-def _number(params, key, above=None, minimum=None, maximum=None):
+def number(params, key, above=None, minimum=None, maximum=None):
     value = _value(params, key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizingError(f"parameter {key} must be a number, got {value!r}")
@@ -145,7 +145,7 @@ def _number(params, key, above=None, minimum=None, maximum=None):
     return value
 
 
-def _integer(params, key, minimum):
+def integer(params, key, minimum):
     value = _value(params, key)
     if isinstance(value, bool) or not isinstance(value, int):
         raise SizingError(f"parameter {key} must be an integer, got {value!r}")
@@ -164,7 +164,7 @@ def _text(params, key):
 def _per_corner(params, key, **limits):
     if not isinstance(_value(params, key), dict):
         raise SizingError(f"parameter {key} must be a table with one value for each of {', '.join(CORNERS)}")
-    return {corner: _number(params, f"{key}.{corner}", **limits) for corner in CORNERS}
+    return {corner: number(params, f"{key}.{corner}", **limits) for corner in CORNERS}
 
 
 def _corner_name(params, key):
@@ -373,8 +373,8 @@ def _corners(params):
         key = f"corners.{name}"
         corners[name] = {
             "process": _text(params, f"{key}.process"),
-            "vdd": _number(params, f"{key}.vdd", above=0),
-            "temp": _number(params, f"{key}.temp", above=-ZERO_CELSIUS_K),
+            "vdd": number(params, f"{key}.vdd", above=0),
+            "temp": number(params, f"{key}.temp", above=-ZERO_CELSIUS_K),
             "cap": _text(params, f"{key}.cap"),
         }
     return corners
@@ -389,27 +389,27 @@ def size(params):
     cmim = {name: caps[corner["cap"]] for name, corner in corners.items()}
 
     # INDUCTANCE AND BONDWIRE LOSS
-    bondwire_h = _number(params, "tank.bondwire_nh", above=0) * 1e-9
-    bondwire_q_ref = _number(params, "tank.bondwire_q", above=0)
-    bondwire_f_ref = _number(params, "tank.bondwire_q_freq_ghz", above=0) * 1e9
-    lead_h = 2 * _number(params, "tank.lead_length_um", minimum=0) * _number(params, "tank.lead_ph_per_um", minimum=0) * 1e-12
+    bondwire_h = number(params, "tank.bondwire_nh", above=0) * 1e-9
+    bondwire_q_ref = number(params, "tank.bondwire_q", above=0)
+    bondwire_f_ref = number(params, "tank.bondwire_q_freq_ghz", above=0) * 1e9
+    lead_h = 2 * number(params, "tank.lead_length_um", minimum=0) * number(params, "tank.lead_ph_per_um", minimum=0) * 1e-12
     total_h = bondwire_h + lead_h
-    q_freq = _number(params, "tank.q_freq_ghz", above=0) * 1e9
+    q_freq = number(params, "tank.q_freq_ghz", above=0) * 1e9
 
     series_ohm = bondwire_series_ohm(bondwire_h, bondwire_q_ref, bondwire_f_ref)
     bondwire_q = inductor_q(bondwire_h, series_ohm, q_freq)
     bondwire_parallel = parallel_loss_ohm(bondwire_q, q_freq, bondwire_h)
 
     # BAND ENDS FROM THE CORNER ENDS
-    f_top_limit = _number(params, "tank.f_top_limit_mhz", above=0)
-    f_bottom_limit = _number(params, "tank.f_bottom_limit_mhz", above=0)
+    f_top_limit = number(params, "tank.f_top_limit_mhz", above=0)
+    f_bottom_limit = number(params, "tank.f_bottom_limit_mhz", above=0)
     if not f_top_limit > f_bottom_limit:
         raise SizingError("parameter tank.f_top_limit_mhz must be above tank.f_bottom_limit_mhz")
-    margin = _number(params, "tank.model_margin_pct", minimum=0, maximum=50) / 100
+    margin = number(params, "tank.model_margin_pct", minimum=0, maximum=50) / 100
     top_corner = _corner_name(params, "tank.top_corner")
     bottom_corner = _corner_name(params, "tank.bottom_corner")
-    mim_top = _number(params, "tank.mim_share_top", minimum=0, maximum=1)
-    mim_bottom = _number(params, "tank.mim_share_bottom", minimum=0, maximum=1)
+    mim_top = number(params, "tank.mim_share_top", minimum=0, maximum=1)
+    mim_bottom = number(params, "tank.mim_share_bottom", minimum=0, maximum=1)
     other = _per_corner(params, "tank.other_cap_factor", above=0)
 
     top_factor = {c: capacitance_factor(mim_top, cmim[c], other[c]) for c in CORNERS}
@@ -435,16 +435,16 @@ def size(params):
     tuning_range = bottom_tt - top_tt
 
     # CAPBANK
-    bits = _integer(params, "capbank.bits", minimum=1)
-    on_off = _number(params, "capbank.on_off_ratio", above=1)
-    parasitic_low = _number(params, "capbank.parasitic_ff.low", minimum=0) / 1e3
-    parasitic_high = _number(params, "capbank.parasitic_ff.high", minimum=0) / 1e3
+    bits = integer(params, "capbank.bits", minimum=1)
+    on_off = number(params, "capbank.on_off_ratio", above=1)
+    parasitic_low = number(params, "capbank.parasitic_ff.low", minimum=0) / 1e3
+    parasitic_high = number(params, "capbank.parasitic_ff.high", minimum=0) / 1e3
     if parasitic_low > parasitic_high:
         raise SizingError("parameter capbank.parasitic_ff.low must not exceed capbank.parasitic_ff.high")
-    varactor_range = _number(params, "varactor.range_ff", minimum=0) / 1e3
-    varactor_min = _number(params, "varactor.min_ff", minimum=0) / 1e3
-    vctrl_min = _number(params, "varactor.vctrl_min")
-    vctrl_max = _number(params, "varactor.vctrl_max")
+    varactor_range = number(params, "varactor.range_ff", minimum=0) / 1e3
+    varactor_min = number(params, "varactor.min_ff", minimum=0) / 1e3
+    vctrl_min = number(params, "varactor.vctrl_min")
+    vctrl_max = number(params, "varactor.vctrl_max")
     if not vctrl_max > vctrl_min:
         raise SizingError("parameter varactor.vctrl_max must be above varactor.vctrl_min")
 
@@ -472,7 +472,7 @@ def size(params):
                               f"varactor's {varactor_mhz[end]:.2f} MHz, so adjacent codes leave a gap")
 
     # BIAS, LOSS AND AMPLITUDE
-    tail_tt = _number(params, "bias.tail_ma_tt", above=0) / 1e3
+    tail_tt = number(params, "bias.tail_ma_tt", above=0) / 1e3
     tail_factor = _per_corner(params, "bias.tail_factor", above=0)
     loaded_q = _per_corner(params, "tank.loaded_q", above=0)
     tail = {c: tail_tt * tail_factor[c] for c in CORNERS}
@@ -481,11 +481,11 @@ def size(params):
     efficiency = {c: check_efficiency(c, amplitude[c], loss[c], tail[c], corners[c]["vdd"]) for c in CORNERS}
 
     # PAIR
-    startup_margin = _number(params, "pair.startup_margin", above=0)
+    startup_margin = number(params, "pair.startup_margin", above=0)
     pair_corner = _corner_name(params, "pair.sizing_corner")
-    l_um = _number(params, "pair.l_um", above=0)
-    finger_um = _number(params, "pair.finger_um", above=0)
-    units = _integer(params, "pair.units_per_device", minimum=1)
+    l_um = number(params, "pair.l_um", above=0)
+    finger_um = number(params, "pair.finger_um", above=0)
+    units = integer(params, "pair.units_per_device", minimum=1)
     gmid_path = _path(params, "pair.gmid_table")
 
     gm = startup_margin * 2 / loss[pair_corner]
@@ -503,8 +503,8 @@ def size(params):
     fingers = fingers_for(width_needed, finger_um, units)
 
     # KVCO
-    kvco_min = _number(params, "kvco.min_mhz_per_v", above=0)
-    kvco_max = _number(params, "kvco.max_mhz_per_v", above=kvco_min)
+    kvco_min = number(params, "kvco.min_mhz_per_v", above=0)
+    kvco_max = number(params, "kvco.max_mhz_per_v", above=kvco_min)
     slope = varactor_range / (vctrl_max - vctrl_min) * 1e-12
     code0_max = max(code0.values()) * 1e6
     code255_min = min(code255.values()) * 1e6
@@ -513,9 +513,9 @@ def size(params):
     slope_min = kvco_min * 1e6 / kvco_hz_per_v(code255_min, total_h, 1.0)
 
     # PHASE NOISE
-    noise_factor = _number(params, "phase_noise.noise_factor", minimum=1)
-    offset = _number(params, "phase_noise.offset_hz", above=0)
-    f0 = _number(params, "phase_noise.f0_ghz", above=0) * 1e9
+    noise_factor = number(params, "phase_noise.noise_factor", minimum=1)
+    offset = number(params, "phase_noise.offset_hz", above=0)
+    f0 = number(params, "phase_noise.f0_ghz", above=0) * 1e9
     leeson = {c: leeson_dbc(loaded_q[c], amplitude[c], loss[c], noise_factor,
                             corners[c]["temp"] + ZERO_CELSIUS_K, f0, offset) for c in NOISE_CORNERS}
     dc = {c: tail[c] * corners[c]["vdd"] for c in NOISE_CORNERS}

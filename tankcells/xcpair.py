@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tankcells import draw, tech
+from tankcells import draw, sizing, tech
 from tankcells.devices import Mos, place_mos
 
 PORTS = ("TANKP", "TANKN", "TAIL", "VSS")
@@ -22,16 +22,17 @@ class PairParams:
     ring_margin_um: float = 1.2
 
     @classmethod
-    def from_design(cls, design, sizing):
-        pair = design["pair"]
-        bias = design["bias"]
-        largest = 2 ** int(bias["bits"]) - 1
+    def from_design(cls, design, sized):
+        largest = 2 ** sizing.integer(design, "bias.bits", 1) - 1
+        units = sizing.integer(design, "pair.units_per_device", 1)
+        if units != PATTERN.count("A"):
+            raise sizing.SizingError(f"pair.units_per_device is {units}, the {PATTERN} row holds {PATTERN.count('A')}")
         return cls(
-            finger_um=float(pair["finger_um"]),
-            l_um=float(pair["l_um"]),
-            fingers_per_unit=int(sizing.pair_fingers_per_unit),
-            dummy_fingers=int(pair["dummy_fingers"]),
-            tail_ma=round(sizing.ff_tail_ma * largest / int(bias["nominal_code"]), 3),
+            finger_um=sizing.number(design, "pair.finger_um", above=0),
+            l_um=sizing.number(design, "pair.l_um", above=0),
+            fingers_per_unit=int(sized.pair_fingers_per_unit),
+            dummy_fingers=sizing.integer(design, "pair.dummy_fingers", 1),
+            tail_ma=round(sized.ff_tail_ma * largest / sizing.integer(design, "bias.nominal_code", 1), 3),
         )
 
     def tail_width_um(self):

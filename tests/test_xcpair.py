@@ -1,3 +1,5 @@
+import shutil
+
 import klayout.db as db
 import pytest
 
@@ -121,3 +123,57 @@ def test_short_finger_refused():
     device = xcpair.Mos("M", "sg13_lv_nmos", 0.25, 0.13, 2, "D", "G", "S", "B")
     with pytest.raises(tech.TechError, match="under 0.3"):
         device.check()
+
+
+def test_off_grid_finger_refused():
+    device = xcpair.Mos("M", "sg13_lv_nmos", 0.355, 0.13, 2, "D", "G", "S", "B")
+    with pytest.raises(tech.TechError, match="10 nm"):
+        device.check()
+
+
+# CURRENT DENSITY
+def test_rail_width_against_hand_value():
+    assert tech.width_for_current("Metal2", 9.9, 0.8) == pytest.approx(4.95)
+    assert tech.width_for_current("Metal1", 0.9, 0.16) == pytest.approx(0.9)
+
+
+def test_rail_width_just_past_the_least():
+    assert tech.width_for_current("Metal3", 1.6, 0.8) == pytest.approx(0.8)
+    assert tech.width_for_current("Metal3", 1.61, 0.8) == pytest.approx(0.805)
+
+
+def test_rail_width_refuses_bad_input():
+    with pytest.raises(tech.TechError, match="no current density"):
+        tech.width_for_current("Nokit", 1.0, 0.8)
+    with pytest.raises(tech.TechError, match="negative"):
+        tech.width_for_current("Metal2", -1.0, 0.8)
+
+
+def test_pair_rails_carry_the_largest_tail(params):
+    assert params.tail_ma == pytest.approx(build.sizing.size(build.sizing.load("design/hbvco.toml")).ff_tail_ma * 7 / 4,
+                                           rel=1e-3)
+    assert params.tail_width_um() >= params.tail_ma / 2.0
+    assert params.rail_width_um() >= params.tail_ma / 2 / 2.0
+
+
+def build_broken(tmp_path, old, new):
+    broken = tmp_path / "hbvco.toml"
+    shutil.copy("design/gmid_lv_nmos.csv", tmp_path)
+    broken.write_text(open("design/hbvco.toml").read().replace(old, new))
+    return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
+
+
+def test_build_refuses_a_garbled_design(tmp_path, capsys):
+    assert build_broken(tmp_path, "dummy_fingers = 1", 'dummy_fingers = "one"') == 1
+    assert "dummy_fingers" in capsys.readouterr().err
+
+
+def test_build_refuses_units_the_row_cannot_hold(tmp_path, capsys):
+    assert build_broken(tmp_path, "units_per_device = 2", "units_per_device = 3") == 1
+    assert "units_per_device" in capsys.readouterr().err
+
+
+def test_build_refuses_a_missing_design(tmp_path, capsys):
+    assert build.main(["--design", str(tmp_path / "none.toml"), "--gds", str(tmp_path),
+                       "--netlists", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+The plan for ``hbvco`` had one review before design work, and a second reading of the plan and the specification later added four cases (S1 to S4). This table keeps each finding in our words, the case that fails without the fix, what we did, and the test or run that covers it. Where that test belongs to a later build step, the step is named and the part's rows stay on ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The capacitance budget held a margin that no cell draws. With the real parasitics code 255 lands near 5.2 GHz, and cap_cmim at bcs moves the bottom above 4600 MHz at ff.
+     - high
+     - The sizing solves the range from the corner ends (code 0 at 1.0 V at ss, code 255 at 0.2 V at ff) with 1.5% model margin. Padding is an always-on capbank section, drawn and extracted.
+     - ``tests/test_sizing.py`` (band ends solved at the corner ends, padding at both ends of the parasitic estimate, kit factors read from the corner file). Coverage bench on the extracted block at ss and ff comes with build steps 6 and 8.
+   * - 2
+     - A varactor gate on the tank swings across the C-V minimum, and its large-signal slope falls to zero near 1.0 V per side.
+     - high
+     - Gates AC-coupled through cap_cmim and biased from VCTRL through rppd, wells and sources at VDD.
+     - Large-signal varactor study at ss and ff in build step 3, kvco bench in build step 6.
+   * - 3
+     - The Kvco window was budgeted on the limits, but the bench measures codes 0 and 255, which spread wider over the corners. f cubed then takes most of the 4:1 window.
+     - high
+     - MSB-switched varactor groups, and the sizing reports the band factor over the corners and the slope spread left for the varactor.
+     - ``tests/test_sizing.py::test_kvco_against_hand_values``. The sizing now gives a band factor of 2.79 and 1.43:1 left for the varactor (see the sizing report), tighter than the review's 1.5:1. Kvco bench in build step 6.
+   * - 4
+     - The amplitude used (4/pi) I R, which gives more tank power than DC power for an NMOS-only pair.
+     - medium
+     - The sizing uses (2/pi) I R and refuses any efficiency over 100%.
+     - ``tests/test_sizing.py::test_complementary_amplitude_refused`` and the efficiency tests just past the limit. The stand-in start-up deck compares the simulated amplitude with (2/pi) I R (pair stress note). Start-up bench amplitude at ss in build step 6.
+   * - 5
+     - An rppd-referenced mirror rises 35% at ff and falls 26% at ss, so core_current fails at ff and the start-up margin drops at ss.
+     - high
+     - Tail 4.2 mA at tt, corner factors as parameters of the sizing until the mirror exists, pair sized at ss.
+     - ``tests/test_sizing.py::test_tail_loss_and_amplitude_against_hand_values`` and the ngspice gm test of the sized pair at ss. Mirror and DAC operating points in build step 3.
+   * - 6
+     - A divider bench that prints only the duty cycle passes a divider that skips edges or passes the clock through.
+     - high
+     - Locked divide_ratio row. The bench counts output edges and prints the duty cycle only when every output period is two input periods.
+     - Divider bench and post-script tests in build step 4.
+   * - 7
+     - In a TSPC the second stage's discharge and the output pull-up share one clock-high phase, and the output edges take paths of different depth.
+     - high
+     - Timing rule written as that sum within the clock-high phase at ss, output retimed by a symmetric latch.
+     - Divider bench duty cycle at ss in build step 4.
+   * - 8
+     - An initial-condition kick is shorted by the bondwire, and a run that does not oscillate reported t90 near zero.
+     - high
+     - A charge kick into TANKP at the BIAS step. A run oscillates only with 0.5 V or more of steady amplitude, otherwise t90 is the run length.
+     - The stand-in deck ``benches/pair_startup.sp`` kicks with charge and prints the run length when it does not oscillate. Post-script tests and the narrowed_pair fault in build steps 6 and 8.
+   * - 9
+     - The divider drive would be typed in from the start-up results and go stale.
+     - medium
+     - ``div_drive_v`` lives in ``design/hbvco.toml`` and a row of our own holds the start-up swing to it.
+     - Build steps 4 and 6.
+   * - 10
+     - The trnoise cross-check with the core off has an excess factor of 1 by construction, so a factor-of-2 error in F passes.
+     - medium
+     - A second static case with the core biased where gm R/2 is about 0.5.
+     - Build step 7.
+   * - 11
+     - One tuning bench for coverage and Kvco made the fault phase alone too long for CI.
+     - high
+     - Separate coverage and Kvco benches, faults caught by the cheap ones, CI budgeted by wall-clock phases.
+     - ``doc/ci_budget.rst`` with the times measured in this step, and CI wall time on every landing.
+   * - 12
+     - Faults were deferred past the parts they test, and the locked list had no way to hold a fault open.
+     - medium
+     - Each fault enters with the check that catches it, after its part exists, and stands as an ``unbuilt:fault`` row until then.
+     - ``signoff/pending`` holds every unbuilt fault. The faults check runs on every landing once the first fault exists (build step 2).
+   * - 13
+     - Mirroring all TANKP and TANKN shapes fails every correct cross-coupled pair, whose nets must cross.
+     - medium
+     - Layer-by-layer mirroring outside declared crossover windows, per-layer length and area inside them.
+     - Layout check tests in build step 5.
+   * - 14
+     - Mapping small-signal frequencies through two codes was off by about the threshold, so a good design could lose its overlap figure.
+     - medium
+     - Overlap taken in capacitance against the varactor's large-signal range, converted to MHz at the end.
+     - ``tests/test_sizing.py::test_step_and_overlap_at_both_ends`` for the hand sizing. Coverage post-script tests in build step 6.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``div2`` is simulated only at 5.38 GHz, but the VCO reaches about 5650 MHz at tt. A divider that drops edges there reads low, and no row watches DIV on ``hbvco``.
+     - high
+     - Not built yet. The rule is in the design note: the coverage transients count DIV edges at both band ends and every corner, held to 1.99 to 2.01 by a row of our own.
+     - Build steps 4 and 6. Held open by the locked divider rows.
+   * - S2
+     - At ff the tank swings about 1 V each side of the centre tap, so a pair transistor sees about 2 V gate to drain every cycle, above the 1.65 V VGS rating of the 1.2 V NMOS. BIAS 7 is legal and asks for more.
+     - high
+     - Shown by the stand-in start-up deck at ff, codes 4 and 7 (pair stress note). Still open. The bias spread and the pair's gate coupling are settled in build step 3, and a row of our own on the start-up bench holds the peak device voltages.
+     - ``doc/pair_stress.rst`` for the case. The row comes with the start-up bench in build step 6 and is held open until then by the locked start-up rows.
+   * - S3
+     - Magic extracts no inductance, so the pad-to-bank leads count as zero. About 50 pH of leads uses up the top-of-band margin at ss.
+     - high
+     - The sizing puts the lead inductance in series with the bondwire (0.05 nH estimated until the route is drawn). The tank capacitance, capbank range and pair gm follow from 0.85 nH.
+     - ``tests/test_sizing.py::test_lead_inductance_is_in_series``. The drawn route's inductance in every ``hbvco`` bench in build steps 5 and 6.
+   * - S4
+     - DIV has no stated load, so the divider rows pass while DIV settles to about 22% to 78% of VDD into a real next stage.
+     - medium
+     - The port table now states 50 fF at most at DIV. Not built yet beyond that. The divider bench fits the load and a row of our own holds the output high and low levels at every corner.
+     - Build step 4. Held open by the locked divider rows.
+
+The first review kept three items as the plan had them: capbank monotonicity over mismatch, the capbank Q, and the area.
