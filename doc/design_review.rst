@@ -107,7 +107,7 @@ Cases of the second reading
      - At ff the tank swings about 1 V each side of the centre tap, so a pair transistor sees about 2 V gate to drain every cycle, above the 1.65 V VGS rating of the 1.2 V NMOS. BIAS 7 is legal and asks for more.
      - high
      - Shown by the stand-in start-up deck at ff, codes 4 and 7 (pair stress note). Still open. The bias spread and the pair's gate coupling are settled in build step 3, and a row of our own on the start-up bench holds the peak device voltages.
-     - ``doc/pair_stress.rst`` for the case. The row comes with the start-up bench in build step 6 and is held open until then by the locked start-up rows.
+     - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff`` at codes 4 and 7 with a 550 ohm tank, a listed miss (vgd 1.97 V and vgs 2.01 V at code 4). The row comes with the start-up bench in build step 6 and is held open until then by the locked start-up rows.
    * - S3
      - Magic extracts no inductance, so the pad-to-bank leads count as zero. About 50 pH of leads uses up the top-of-band margin at ss.
      - high
@@ -120,3 +120,19 @@ Cases of the second reading
      - Build step 4. Held open by the locked divider rows.
 
 The first review kept three items as the plan had them: capbank monotonicity over mismatch, the capbank Q, and the area.
+
+Listed misses
+-------------
+
+These tests fail today and stay in the suite as expected failures, so CI shows them without failing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test
+     - What fails
+   * - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff``
+     - Case S2. The gate of a pair transistor sees about 2 V at ff, codes 4 and 7, against the 1.65 V rating.
+   * - ``tests/test_pair_startup.py::test_garbled_tail_current_fails``
+     - ngspice reads a tail current of ``4.2q`` as 4.2 A and the stand-in deck runs on. The deck cannot refuse a value with an unknown suffix.

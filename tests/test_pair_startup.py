@@ -9,6 +9,17 @@ import pytest
 
 DECK = Path("benches/pair_startup.sp")
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)")
+BONDWIRE_LOSS = (2 * math.pi * 5e9 * 0.8e-9) ** 2 / 0.670206
+
+# SG13G2 Process Specification, section 2.1
+GATE_RATING_V = 1.65
+
+
+def corner_ff(tail):
+    load = 1 / (1 / 550 - 1 / BONDWIRE_LOSS)
+    return (("mos_tt", "mos_ff"), ("vdd=1.20", "vdd=1.26"), ("temp=27", "temp=-40"),
+            (".param itail=4.2m", f".param itail={tail}"),
+            ("Ctank tankp tankn {ctank}", f"Ctank tankp tankn {{ctank}}\nRload tankp tankn {load:.1f}"))
 
 
 def variant(folder, name, *edits):
@@ -49,6 +60,8 @@ def runs(tmp_path_factory):
         "above": variant(folder, "above", (".param itail=4.2m", ".param itail=0.80m")),
         "no_netlist": variant(folder, "no_netlist", (".include ", ".include missing_")),
         "garbled": variant(folder, "garbled", (".param itail=4.2m", ".param itail=4.2q")),
+        "ff_code4": variant(folder, "ff_code4", *corner_ff("5.7m")),
+        "ff_code7": variant(folder, "ff_code7", *corner_ff("9.975m")),
     }
     started = {name: start(folder, deck) for name, deck in decks.items()}
     results = {}
@@ -62,8 +75,7 @@ def runs(tmp_path_factory):
 def test_amplitude_against_hand_value(runs):
     code, output, values = runs["tt"]
     assert code == 0, output[-2000:]
-    loss = (2 * math.pi * 5e9 * 0.8e-9) ** 2 / 0.670206
-    hand = 2 / math.pi * 4.2e-3 * loss
+    hand = 2 / math.pi * 4.2e-3 * BONDWIRE_LOSS
     assert values["amplitude_v"] == pytest.approx(hand, rel=0.05)
     assert values["swing_se_v"] == pytest.approx(values["amplitude_v"] / 2, rel=0.1)
 
@@ -103,3 +115,13 @@ def test_missing_netlist_fails(runs):
 @pytest.mark.xfail(strict=False, reason="ngspice reads 4.2q as 4.2 A and the deck runs on")
 def test_garbled_tail_current_fails(runs):
     assert runs["garbled"][0] != 0
+
+
+# GATE OXIDE AT FF
+@pytest.mark.xfail(strict=False, reason="the pair's gate oxide sees about 2 V at ff with a 550 ohm tank, "
+                                        "bias spread and gate coupling are not settled yet")
+@pytest.mark.parametrize("run", ["ff_code4", "ff_code7"])
+def test_gate_oxide_within_rating_at_ff(runs, run):
+    code, output, values = runs[run]
+    assert code == 0, output[-2000:]
+    assert max(values["vgd_max_v"], values["vgs_max_v"]) <= GATE_RATING_V

@@ -1,0 +1,59 @@
+CI budget
+=========
+
+We budget CI by wall-clock phases on an 8-core machine, since signoff runs the planted faults after everything else. This note holds what we measured with the pair alone and what we expect of the block.
+
+Machine
+-------
+
+All figures come from one machine with 8 cores (``nproc`` gives 8, AMD EPYC) and 24 GiB. It is shared, so single runs spread by 15 to 30%.
+
+Start-up transient of the pair
+------------------------------
+
+One 100 ns start-up transient at tt at 1 ps steps of ``benches/pair_startup.sp``, the pair with the bondwire model, ideal capacitors in place of capbank and varactor and an ideal tail source. One ngspice thread.
+
+=====================================  =============  ======================  ===========
+Pair netlist                           MOS instances  CPU, median of 3 (s)    Peak memory
+=====================================  =============  ======================  ===========
+committed, ``netlist/xcpair.spice``    6              10.1                    32 MB
+extracted by ``signoff extract``       26             39.0                    32 MB
+=====================================  =============  ======================  ===========
+
+Commands, from the project root, each run three times under ``/usr/bin/time -v``:
+
+* committed netlist: ``make pair-startup``
+* extracted netlist: ``signoff extract signoff/hbvco.toml xcpair``, then the same deck with ``netlist/xcpair.spice`` replaced by ``build/extracted/xcpair.spice``
+
+Magic keeps one instance for each gate finger, so the extracted pair has 24 pair instances and 2 dummies, and the transient costs about 1.5 s of CPU for each instance. A later single run of each gave 13.5 s and 51.7 s, which shows the spread of the machine.
+
+This landing's CI
+-----------------
+
+``bash .ci/run`` on a fresh clone with an empty HOME took 24 s of wall time. The signoff phases, from ``build/signoff/hbvco/report.json`` of that run:
+
+==========  ============
+Check       Wall (s)
+==========  ============
+lock        0.1
+drc         7.6
+lvs         0.6
+pex         0.6
+spec        0.0
+rebuilt     0.0
+==========  ============
+
+Install, build and pytest took 16 s, of which the start-up deck tests take about 10 s (five ngspice runs side by side).
+
+Estimate for the block
+----------------------
+
+These are estimates from the pair's figures, not measurements. They scale the transient cost by the count of MOS instances, which the plan's own example (51 s for 29 instances against 12 minutes for 1275) supports to within a factor of about 2.
+
+* The block should stay near 200 MOS instances after extraction. At 1.5 s per instance, one 100 ns start-up transient costs about 5 minutes of CPU, and the 510 MIM units add linear elements on top.
+* Spec at three corners. Start-up runs twice a corner (about 30 minutes of CPU), coverage runs two short transients a corner (about 20 ns each, 6 minutes) and the 256-code capacitance in .ac, Kvco ramps of 40 ns or more at codes 0 and 255 and at each group boundary (about 60 minutes). Spread over 8 cores this is 12 to 14 minutes of wall time, against the 14 minutes budgeted.
+* Mismatch rows. 40 samples of ``div2`` over 32 input periods and 40 .ac sweeps of ``capbank`` are short, a few minutes of CPU in all.
+* Faults on one core each. ``narrowed_pair`` re-extracts and runs start-up at three corners, about 15 minutes, which is the whole fault budget. ``capbank_msb_open`` with coverage takes about 6 minutes. Start-up is therefore the bench to shorten first, by a shorter run at the corners where the pair starts early.
+* DRC, LVS and PEX of every cell. The pair takes 9 s. Extraction of 256 MIM units takes 2 to 3 minutes, so we expect 5 to 8 minutes against the 8 budgeted.
+
+A machine with 2 cores would take the spec phase alone past 40 minutes, so the 60-minute limit holds only on 8 cores. The figures are measured again on the block in build step 8.
