@@ -1,6 +1,5 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup build netlists sizing test pytest signoff pair-startup clean
 

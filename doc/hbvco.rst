@@ -38,7 +38,27 @@ div2       buffers, TSPC divide-by-2, retiming latch, output driver          not
 hbvco      the block with pads and routing                                   not drawn
 =========  ================================================================  ===========
 
-The pair cell's ports are TANKP, TANKN, TAIL and VSS. Its devices and the width per device come from ``tankcells.sizing`` (see the sizing report).
+Cross-coupled pair
+------------------
+
+``xcpair`` holds the two pair transistors as four units in one row, A B B A, with a one-finger dummy at each end and a closed p+ ring around all of it. A drains to TANKP with its gate on TANKN, and B the other way round. The two A units and the two B units share one centroid.
+
+===========  ======  =======================================================
+Port         Layer   Function
+===========  ======  =======================================================
+TANKP        Metal3  drains of A, gates of B
+TANKN        Metal3  drains of B, gates of A
+TAIL         Metal2  all sources, to the tail mirror
+VSS          Metal1  guard ring, dummies and substrate
+===========  ======  =======================================================
+
+The sizing report gives the width per transistor. It is drawn in fingers of 4 um at L = 0.13 um, half of each transistor in each of its units. Each unit joins its sources on a Metal2 plate that runs down into the TAIL rail, and its drains on a Metal2 band with a stub up to its tank rail. A poly bar over the finger ends joins the gates, and a narrow Metal2 stub takes them to the other rail.
+
+Rail widths follow the largest tail current, ff at BIAS 7 (7/4 of code 4), at the Metal2 and Metal3 current density of the SG13G2 Process Specification, section 2.15. TAIL carries the whole tail current, each tank rail half of it and each drain stub a quarter.
+
+Each source and drain strip of Metal1 is 0.25 um wide and meets its vias over less than half the finger, so about 55% of the strip current runs in Metal1. A hand calculation from the sizing report's tail currents gives about 0.2 mA at tt and code 4 and about 0.27 mA at ss and code 7, under the 0.36 mA that section allows on a narrow Metal1 line. Only ff at code 7 reaches 0.5 mA, at -40 C.
+
+The signed-off pair netlist has 6 devices. Magic extracts one instance a finger, 26 in all.
 
 Rules for the parts still to come
 ---------------------------------

@@ -268,7 +268,7 @@ Checks of the bench
   16.2 mS and gds = 0.87 mS per transistor from the tt operating point,
   C = 1.27 pF and R = 942 ohm, is 0.38 ns.
 - The extracted pair adds about 11 fF of differential wiring capacitance, which
-  lowers f by 0.45% by hand and by 0.41% in the run.
+  lowers f by 0.45% in a hand calculation and by 0.41% in the run.
 - A tail of 0.78 mA gives 0.497 V and prints t90 as 100. A tail of 0.80 mA
   gives 0.511 V and prints 21.6 ns.
 - An extra 50 fF from TANKP to ground and from TANKN to ground, in turn, gives
