@@ -80,7 +80,6 @@ def _gate_bar(cell, placed, bar_bottom):
 def _strip_metal(cell, strip, y1, y2, width):
     centre = (strip[0] + strip[1]) / 2
     draw.box(cell, "Metal1.drawing", centre - width / 2, y1, centre + width / 2, y2)
-    return centre
 
 
 def build(params, layout=None):
@@ -93,8 +92,11 @@ def build(params, layout=None):
     strip_width = via + 2 * 0.03
     metal_space = tech.rule("M1_b")
     finger = params.finger_um
+    band_margin = 0.2
     band_gap = 0.4
-    band = (finger - 0.4 - band_gap) / 2
+    band = (finger - 2 * band_margin - band_gap) / 2
+    source_band = (band_margin, band_margin + band)
+    drain_band = (finger - band_margin - band, finger - band_margin)
 
     # ROW
     placed = []
@@ -114,15 +116,13 @@ def build(params, layout=None):
     drain_stub = params.drain_stub_um()
 
     # UNITS
-    stub = 0.4
-    gate_pad_top = 0.0
+    gate_stub = 0.8
+    gate_bar_top = 0.0
     rails_needed = []
     for unit in placed:
         device = unit.device
         if device.drain == "VSS":
             continue
-        source_band = (0.2, 0.2 + band)
-        drain_band = (finger - 0.2 - band, finger - 0.2)
         for strip in unit.strips:
             _strip_metal(cell, strip, 0.0, finger, strip_width)
         for strip in unit.sources():
@@ -139,21 +139,21 @@ def build(params, layout=None):
         draw.box(cell, "Metal2.drawing", unit_left, drain_band[0], unit_right, drain_band[1])
 
         metal = _gate_bar(cell, unit, gate_bar_bottom)
-        gate_x = metal[2] - stub / 2
+        gate_x = metal[2] - gate_stub / 2
         drain_x = unit_left + drain_stub / 2
-        draw.cut_array(cell, "Via1", gate_x - stub / 2, metal[1], gate_x + stub / 2, metal[3], 0.05, 0.01)
-        gate_pad_top = metal[3]
+        draw.cut_array(cell, "Via1", gate_x - gate_stub / 2, metal[1], gate_x + gate_stub / 2, metal[3], 0.05, 0.01)
+        gate_bar_top = metal[3]
         rails_needed.append((device, drain_x, gate_x))
 
     # RAILS
     rail_y = {}
-    y = gate_pad_top + rail_gap
+    y = gate_bar_top + rail_gap
     for net in ("TANKP", "TANKN"):
         rail_y[net] = (y, y + rail_width)
         y += rail_width + rail_gap
     for device, drain_x, gate_x in rails_needed:
-        for net, x_centre, start, width in ((device.drain, drain_x, finger - 0.2 - band, drain_stub),
-                                            (device.gate, gate_x, gate_bar_bottom, stub)):
+        for net, x_centre, start, width in ((device.drain, drain_x, drain_band[0], drain_stub),
+                                            (device.gate, gate_x, gate_bar_bottom, gate_stub)):
             low, high = rail_y[net]
             draw.box(cell, "Metal2.drawing", x_centre - width / 2, start, x_centre + width / 2, high)
             draw.cut_array(cell, "Via2", x_centre - width / 2, low, x_centre + width / 2, high, 0.05, 0.05)
