@@ -31,7 +31,7 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT`. Only a run whose last line is `SIGNOF
 | `design/hbvco.toml` | the block's parameters, read by sizing, layout and netlist generators |
 | `benches/` | ngspice decks |
 | `signoff/` | `hbvco.toml`, the locked limits copy, `pending` |
-| `netlist/`, `views/` | committed netlists and views, each equal to its rebuilt copy |
+| `netlist/` | committed netlists, each equal to its rebuilt copy |
 | `doc/` | sizing, design review table, CI budget, notes |
 | `tests/` | pytest tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 
