@@ -37,15 +37,18 @@ set num_threads=1
 save v(tankp) v(tankn) v(tail) v(ct) i(vct) @itail[current]
 tran 1p 100n 0 1p
 
-* DEVICE VOLTAGES OF A
+* DEVICE VOLTAGES, WORSE OF THE TWO TRANSISTORS
+* each tank node is the gate of one transistor and the drain of the other
 let vdiff = v(tankp) - v(tankn)
 let vmag = abs(vdiff)
-let vgd = abs(v(tankn) - v(tankp))
-let vgs = abs(v(tankn) - v(tail))
-let vds = abs(v(tankp) - v(tail))
-meas tran vgd_max_v max vgd
-meas tran vgs_max_v max vgs
-meas tran vds_max_v max vds
+let node_p = abs(v(tankp) - v(tail))
+let node_n = abs(v(tankn) - v(tail))
+meas tran vgd_max_v max vmag
+meas tran node_p_v max node_p
+meas tran node_n_v max node_n
+compose nodes values $&node_p_v $&node_n_v
+let vgs_max_v = vecmax(nodes)
+let vds_max_v = vgs_max_v
 
 * STEADY WINDOW
 let rise_p = v(tankp) - v(ct)
@@ -77,7 +80,7 @@ if amplitude_v ge 0.5
 else
   let t90_ns = 1e9 * time[length(time) - 1]
 end
-print t90_ns swing_se_v
+print t90_ns swing_se_v vgs_max_v vds_max_v
 .endc
 
 .end

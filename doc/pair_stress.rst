@@ -63,8 +63,9 @@ The bench prints these figures.
    * - ``core_ma``
      - mean current from the centre-tap supply over 80 to 100 ns
    * - ``vgd_max_v``, ``vgs_max_v``, ``vds_max_v``
-     - largest magnitude over the whole run, transistor A (gate TANKN, drain
-       TANKP, source TAIL)
+     - largest magnitude over the whole run, the worse of the two
+       transistors. Each tank node is the gate of one and the drain of the
+       other, so vgs and vds share one figure
    * - ``freq_ghz``
      - frequency from 50 periods after 80 ns, printed only when oscillating
 
@@ -219,16 +220,20 @@ Loaded tank, 500 ohm at tt, 450 at ss, 550 at ff:
      - 1.84
      - 9.98
      - 3.42
-     - 3.51
-     - 3.51
+     - 3.50
+     - 3.50
      - -0.66
      - 5.0
      - 4.98
 
 At tt the pair starts, settles in the current-limited regime and draws the
 tail current from the centre tap. The per-side swing is about half the
-differential amplitude, and vgs and vds of transistor A are equal, since its
-gate and drain carry the same waveform half a period apart.
+differential amplitude.
+
+The deck first took vgs and vds of one transistor only. We ran tt and the
+loaded ff runs again after it took the worse of the two, and the figures above
+held to 0.01 V, but for vgs and vds at ff, code 7, loaded, which moved from
+3.51 to 3.50 V.
 
 Hand check at tt: (2/pi) I R with I = 4.2 mA and R = 942 ohm, the bondwire's
 parallel loss Q 2 pi f L at 5 GHz with the pair's own loss neglected, gives

@@ -60,6 +60,8 @@ def runs(tmp_path_factory):
         "above": variant(folder, "above", (".param itail=4.2m", ".param itail=0.80m")),
         "no_netlist": variant(folder, "no_netlist", (".include ", ".include missing_")),
         "garbled": variant(folder, "garbled", (".param itail=4.2m", ".param itail=4.2q")),
+        "heavy_p": variant(folder, "heavy_p", ("Ctank tankp tankn {ctank}", "Ctank tankp tankn {ctank}\nCside tankp 0 200f")),
+        "heavy_n": variant(folder, "heavy_n", ("Ctank tankp tankn {ctank}", "Ctank tankp tankn {ctank}\nCside tankn 0 200f")),
         "ff_code4": variant(folder, "ff_code4", *corner_ff("5.7m")),
         "ff_code7": variant(folder, "ff_code7", *corner_ff("9.975m")),
     }
@@ -105,6 +107,21 @@ def test_just_above_the_limit_reads_a_start(runs):
 
 def test_faster_start_with_more_current(runs):
     assert runs["tt"][2]["t90_ns"] < runs["above"][2]["t90_ns"]
+
+
+# WORST AND LEAST OF THE TWO SIDES
+@pytest.mark.parametrize("run", ["heavy_p", "heavy_n"])
+def test_least_swing_and_largest_voltage_in_either_order(runs, run):
+    code, output, values = runs[run]
+    assert code == 0, output[-2000:]
+    excursions = [values[name] for name in ("rise_p_v", "fall_p_v", "rise_n_v", "fall_n_v")]
+    assert values["swing_se_v"] == pytest.approx(min(excursions), abs=5e-5)
+    assert values["vgs_max_v"] == pytest.approx(max(values["node_p_v"], values["node_n_v"]), abs=5e-5)
+
+
+def test_unbalanced_runs_pick_opposite_sides(runs):
+    heavy_p, heavy_n = runs["heavy_p"][2], runs["heavy_n"][2]
+    assert (heavy_p["node_p_v"] > heavy_p["node_n_v"]) != (heavy_n["node_p_v"] > heavy_n["node_n_v"])
 
 
 # BAD INPUT
