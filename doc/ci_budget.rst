@@ -30,20 +30,20 @@ Magic keeps one instance for each gate finger, so the extracted pair has 24 pair
 This landing's CI
 -----------------
 
-``bash .ci/run`` on a fresh clone with an empty HOME took 24 s of wall time. The signoff phases, from ``build/signoff/hbvco/report.json`` of that run:
+``bash .ci/run`` on a fresh clone of the landing's last code commit, with an empty HOME, took 29 s of wall time. The signoff phases, from ``build/signoff/hbvco/report.json`` of that run:
 
 ==========  ============
 Check       Wall (s)
 ==========  ============
-lock        0.1
-drc         7.6
+lock        0.0
+drc         7.8
 lvs         0.6
 pex         0.6
 spec        0.0
 rebuilt     0.0
 ==========  ============
 
-Install, build and pytest took 16 s, of which the start-up deck tests take about 10 s (five ngspice runs side by side).
+Install and build took 3 s. pytest took 17 s, most of it in the start-up deck tests, nine ngspice runs side by side.
 
 Estimate for the block
 ----------------------
