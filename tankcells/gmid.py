@@ -88,8 +88,8 @@ def deck(process, temp, l_um, finger_um):
 
 
 def generate(params):
-    corner = sizing._corner_name(params, "pair.sizing_corner")
-    process = sizing._text(params, f"corners.{corner}.process")
+    corner = sizing.corner_name(params, "pair.sizing_corner")
+    process = sizing.text_value(params, f"corners.{corner}.process")
     temp = sizing.number(params, f"corners.{corner}.temp")
     l_um = sizing.number(params, "pair.l_um", above=0)
     finger_um = sizing.number(params, "pair.finger_um", above=0)
@@ -120,7 +120,7 @@ def main(argv=None):
 
     try:
         params = sizing.load(sizing.PARAMETERS)
-        path = sizing._path(params, "pair.gmid_table")
+        path = sizing.file_path(params, "pair.gmid_table")
         text = generate(params)
     except (sizing.SizingError, SimulationError) as error:
         print(f"gmid: {error}", file=sys.stderr)

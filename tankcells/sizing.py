@@ -154,7 +154,7 @@ def integer(params, key, minimum):
     return value
 
 
-def _text(params, key):
+def text_value(params, key):
     value = _value(params, key)
     if not isinstance(value, str) or not value:
         raise SizingError(f"parameter {key} must be a non-empty string, got {value!r}")
@@ -167,8 +167,8 @@ def _per_corner(params, key, **limits):
     return {corner: number(params, f"{key}.{corner}", **limits) for corner in CORNERS}
 
 
-def _corner_name(params, key):
-    name = _text(params, key)
+def corner_name(params, key):
+    name = text_value(params, key)
     if name not in _value(params, "corners"):
         raise SizingError(f"parameter {key} names corner {name!r}, which is not in [corners]")
     if name not in CORNERS:
@@ -176,8 +176,8 @@ def _corner_name(params, key):
     return name
 
 
-def _path(params, key):
-    text = os.path.expandvars(_text(params, key))
+def file_path(params, key):
+    text = os.path.expandvars(text_value(params, key))
     if "$" in text:
         raise SizingError(f"parameter {key} names an unset environment variable in {text}")
     return Path(text)
@@ -372,20 +372,20 @@ def _corners(params):
     for name in CORNERS:
         key = f"corners.{name}"
         corners[name] = {
-            "process": _text(params, f"{key}.process"),
+            "process": text_value(params, f"{key}.process"),
             "vdd": number(params, f"{key}.vdd", above=0),
             "temp": number(params, f"{key}.temp", above=-ZERO_CELSIUS_K),
-            "cap": _text(params, f"{key}.cap"),
+            "cap": text_value(params, f"{key}.cap"),
         }
     return corners
 
 
 def size(params):
-    kit = _text(params, "kit.name")
+    kit = text_value(params, "kit.name")
     if kit != KIT:
         raise SizingError(f"parameter kit.name is {kit!r}, the sizing knows only {KIT}")
     corners = _corners(params)
-    caps = read_cap_factors(_path(params, "kit.cap_corner_lib"), sorted({c["cap"] for c in corners.values()}))
+    caps = read_cap_factors(file_path(params, "kit.cap_corner_lib"), sorted({c["cap"] for c in corners.values()}))
     cmim = {name: caps[corner["cap"]] for name, corner in corners.items()}
 
     # INDUCTANCE AND BONDWIRE LOSS
@@ -406,8 +406,8 @@ def size(params):
     if not f_top_limit > f_bottom_limit:
         raise SizingError("parameter tank.f_top_limit_mhz must be above tank.f_bottom_limit_mhz")
     margin = number(params, "tank.model_margin_pct", minimum=0, maximum=50) / 100
-    top_corner = _corner_name(params, "tank.top_corner")
-    bottom_corner = _corner_name(params, "tank.bottom_corner")
+    top_corner = corner_name(params, "tank.top_corner")
+    bottom_corner = corner_name(params, "tank.bottom_corner")
     mim_top = number(params, "tank.mim_share_top", minimum=0, maximum=1)
     mim_bottom = number(params, "tank.mim_share_bottom", minimum=0, maximum=1)
     other = _per_corner(params, "tank.other_cap_factor", above=0)
@@ -482,11 +482,11 @@ def size(params):
 
     # PAIR
     startup_margin = number(params, "pair.startup_margin", above=0)
-    pair_corner = _corner_name(params, "pair.sizing_corner")
+    pair_corner = corner_name(params, "pair.sizing_corner")
     l_um = number(params, "pair.l_um", above=0)
     finger_um = number(params, "pair.finger_um", above=0)
     units = integer(params, "pair.units_per_device", minimum=1)
-    gmid_path = _path(params, "pair.gmid_table")
+    gmid_path = file_path(params, "pair.gmid_table")
 
     gm = startup_margin * 2 / loss[pair_corner]
     drain = tail[pair_corner] / 2
