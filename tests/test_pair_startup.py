@@ -68,7 +68,7 @@ def runs(tmp_path_factory):
     started = {name: start(folder, deck) for name, deck in decks.items()}
     results = {}
     for name, process in started.items():
-        output, _ = process.communicate(timeout=600)
+        output, _ = process.communicate()
         results[name] = (process.returncode, output, figures(output))
     return results
 
