@@ -74,7 +74,7 @@ Findings of the first review
      - Faults were deferred past the parts they test, and the locked list had no way to hold a fault open.
      - medium
      - Each fault enters with the check that catches it, after its part exists, and stands as an ``unbuilt:fault`` row until then.
-     - ``signoff/pending`` holds every unbuilt fault. The faults check runs on every landing once the first fault exists (build step 2).
+     - ``signoff/pending`` holds every unbuilt fault. The faults check runs ``capbank_spacing_cut`` on every landing, caught by drc.
    * - 13
      - Mirroring all TANKP and TANKN shapes fails every correct cross-coupled pair, whose nets must cross.
      - medium
@@ -119,7 +119,37 @@ Cases of the second reading
      - The port table now states 50 fF at most at DIV. Not built yet beyond that. The divider bench fits the load and a row of our own holds the output high and low levels at every corner.
      - Build step 4. Held open by the locked divider rows.
 
-The first review kept three items as the plan had them: capbank monotonicity over mismatch, the capbank Q, and the area.
+The first review kept three items as the plan had them: capbank monotonicity over mismatch, the capbank Q, and the area. The capbank build has measured the first two (cases C2 and C3 below).
+
+Cases of the capbank build
+--------------------------
+
+Found while the capbank was drawn and extracted. The figures are in the capbank note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The switches' drain and source strips ran side by side on Metal1 and Metal2 over their whole length. Their capacitance stands in series with the MIMs in the off state. In the first layout (2.03 um units, 3.0 um of switch per unit) code 0 extracted at 374 fF against 200 fF in its schematic, beyond the padding of either parasitic estimate.
+     - high
+     - Drains on Metal2 and sources on Metal3 with sparse vias, 2.7 um of switch per unit, and the unit MIM solved by the sizing from the switch node, fringe and fixed capacitance of the extracted bank.
+     - Code 0 and code 255 of ``capmono`` at tt, ss and ff (capbank note). ``tests/test_sizing.py::test_capbank_against_hand_values`` and ``test_unit_against_hand_values``.
+   * - C2
+     - The plan expects a 3:1 unit at a bank Q near 70. The extracted unit reaches 3.10:1, but the bank's Q at code 255 is 48 at tt and 35 at ss, without metal resistance.
+     - medium
+     - None in the bank, since a wider switch adds off capacitance that the band top cannot afford. The loaded tank Q is checked on the block.
+     - ``q_code255`` of ``capmono`` at three corners. The start-up and phase-noise benches on the block in build steps 6 to 8.
+   * - C3
+     - The bits are not exactly binary and their weight depends on the code. Bit 0 steps 0.81 LSB from code 0 and 0.38 LSB from code 254, and the carry from 127 to 128 is 6.8 LSB. Each switch node's fixed capacitance weighs most on the small bits, and couplings between switch nodes of one side make the weights follow the code.
+     - medium
+     - None. The bank is monotonic with at least 0.37 LSB in every mismatch sample, and its largest step, about 44 MHz at the band top, stays far under the varactor range.
+     - Row mismatch_capbank_monotonic, 40 samples. The coverage bench's overlap of adjacent codes in build step 6.
 
 Listed misses
 -------------
@@ -136,3 +166,5 @@ These tests fail today and stay in the suite as expected failures, so CI shows t
      - Case S2. The gate of a pair transistor sees about 2 V at ff, codes 4 and 7, against the 1.65 V rating.
    * - ``tests/test_pair_startup.py::test_garbled_tail_current_fails``
      - ngspice reads a tail current of ``4.2q`` as 4.2 A and the stand-in deck runs on. The deck cannot refuse a value with an unknown suffix.
+   * - ``tests/test_capmono.py::test_stand_in_with_s_switches``
+     - ngspice-45 gives an S switch its off resistance in .ac, at 1.2 V and at 5 V on its control, so the stand-in bank with S switches reads its fixed capacitance at every code. The working stand-in switches each bit with a B source.

@@ -30,7 +30,7 @@ Cells
 Cell       Contents                                                          State
 =========  ================================================================  ===========
 xcpair     cross-coupled pair, ABBA common centroid, dummies, p+ guard ring  drawn
-capbank    8-bit cap_cmim array with NMOS switches and padding               not drawn
+capbank    8-bit cap_cmim array with NMOS switches and padding               drawn
 varactor   AC-coupled sg13_lv_pmos groups                                    not drawn
 biasdac    3-bit rppd DAC with switches                                      not drawn
 mirror     tail current mirror                                               not drawn
@@ -59,6 +59,11 @@ Rail widths follow the largest tail current, ff at BIAS 7 (7/4 of code 4), at th
 Each source and drain strip of Metal1 is 0.25 um wide and meets its vias over less than half the finger, so about 55% of the strip current runs in Metal1. A hand calculation from the sizing report's tail currents gives about 0.2 mA at tt and code 4 and about 0.27 mA at ss and code 7, under the 0.36 mA that section allows on a narrow Metal1 line. Only ff at code 7 reaches 0.5 mA, at -40 C.
 
 The signed-off pair netlist has 6 devices. Magic extracts one instance a finger, 26 in all.
+
+Capbank
+-------
+
+``capbank`` is drawn and signed off alone, and its note gives its layout, capacitance, Q and monotonicity at the three corners.
 
 Rules for the parts still to come
 ---------------------------------

@@ -2,9 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import netlist, sizing, xcpair
+from tankcells import capbank, netlist, sizing, xcpair
 
 DESIGN = Path("design/hbvco.toml")
+CELLS = ("xcpair", "capbank")
 
 
 def pair_parameters(path=DESIGN):
@@ -12,16 +13,35 @@ def pair_parameters(path=DESIGN):
     return xcpair.PairParams.from_design(design, sizing.size(design))
 
 
+def capbank_parameters(path=DESIGN):
+    design = sizing.load(path)
+    return capbank.CapbankParams.from_design(design, sizing.size(design))
+
+
 def pair_netlist(params):
     return netlist.render("xcpair.spice.j2", cell="xcpair", ports=xcpair.PORTS, devices=params.devices())
 
 
-def write_pair(params, gds_folder, netlist_folder):
-    layout, cell, _ = xcpair.build(params)
+def capbank_netlist(params):
+    return netlist.render("capbank.spice.j2", cell="capbank", ports=capbank.ports(params.bits),
+                          mims=params.mims(), devices=params.transistors(), resistors=params.resistors())
+
+
+def _write(name, layout, text, gds_folder, netlist_folder):
     gds_folder.mkdir(parents=True, exist_ok=True)
     netlist_folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_folder / "xcpair.gds"))
-    (netlist_folder / "xcpair.spice").write_text(pair_netlist(params))
+    layout.write(str(gds_folder / f"{name}.gds"))
+    (netlist_folder / f"{name}.spice").write_text(text)
+
+
+def write_pair(params, gds_folder, netlist_folder):
+    layout, _, _ = xcpair.build(params)
+    _write("xcpair", layout, pair_netlist(params), gds_folder, netlist_folder)
+
+
+def write_capbank(params, gds_folder, netlist_folder):
+    layout, _, _ = capbank.build(params)
+    _write("capbank", layout, capbank_netlist(params), gds_folder, netlist_folder)
 
 
 def main(argv=None):
@@ -31,12 +51,15 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=Path("build/netlist"))
     arguments = parser.parse_args(argv)
     try:
-        params = pair_parameters(arguments.design)
+        pair = pair_parameters(arguments.design)
+        bank = capbank_parameters(arguments.design)
     except sizing.SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    write_pair(params, arguments.gds, arguments.netlists)
-    print(f"wrote {arguments.gds / 'xcpair.gds'} and {arguments.netlists / 'xcpair.spice'}")
+    write_pair(pair, arguments.gds, arguments.netlists)
+    write_capbank(bank, arguments.gds, arguments.netlists)
+    for name in CELLS:
+        print(f"wrote {arguments.gds / (name + '.gds')} and {arguments.netlists / (name + '.spice')}")
     return 0
 
 

@@ -51,6 +51,7 @@ CUTS = {
     "Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr"),
     "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
     "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
 }
 
 

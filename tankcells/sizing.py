@@ -60,6 +60,12 @@ class Sizing:
     capbank_off_ff: float
     padding_low_parasitic_ff: float
     padding_high_parasitic_ff: float
+    unit_on_ff: float
+    unit_off_ff: float
+    unit_ratio: float
+    unit_mim_ff: float
+    unit_mim_um: float
+    padding_units: int
     top_step_mhz: float
     bottom_step_mhz: float
     top_varactor_mhz: float
@@ -324,6 +330,34 @@ def capacitance_factor(mim_share, cmim_factor, other_factor):
     return mim_share * cmim_factor + (1 - mim_share) * other_factor
 
 
+# one unit is a cap_cmim on each side with the switch between them. On, the switch nodes sit at the
+# differential ground, so the unit gives half of one MIM. Off, each MIM is in series with its switch
+# node's capacitance x, to ground and across the switch. The fringe of the top plate over the bottom
+# plate's margin stands in parallel in both states.
+def unit_on_pf(mim_pf, fringe_pf):
+    return (mim_pf + fringe_pf) / 2
+
+
+def unit_off_pf(mim_pf, node_pf, fringe_pf):
+    return (mim_pf * node_pf / (mim_pf + node_pf) + fringe_pf) / 2
+
+
+def unit_mim_for_step(step_pf, node_pf):
+    """MIM of one side whose on state less its off state is one step, the fringe cancelling."""
+    return step_pf + math.sqrt(step_pf ** 2 + 2 * step_pf * node_pf)
+
+
+def mim_side_um(c_pf, area_pf_per_um2, edge_pf_per_um):
+    """Side of a square cap_cmim of capacitance c, area and edge terms as the kit's model."""
+    root = (-4 * edge_pf_per_um + math.sqrt((4 * edge_pf_per_um) ** 2 + 4 * area_pf_per_um2 * c_pf)) / (2 * area_pf_per_um2)
+    # on a 10 nm grid, so that the unit's centre lies on the 5 nm drawing grid
+    return snap_grid(root, 0.01)
+
+
+def snap_grid(value_um, step_um):
+    return round(round(value_um / step_um) * step_um, 6)
+
+
 def step_mhz(f_mhz, delta_pf, c_pf):
     return f_mhz / 2 * delta_pf / c_pf
 
@@ -436,7 +470,9 @@ def size(params):
 
     # CAPBANK
     bits = integer(params, "capbank.bits", minimum=1)
-    on_off = number(params, "capbank.on_off_ratio", above=1)
+    switch_node = number(params, "capbank.switch_node_ff", minimum=0) / 1e3
+    fringe = number(params, "capbank.unit_fringe_ff", minimum=0) / 1e3
+    fixed = number(params, "capbank.fixed_ff", minimum=0) / 1e3
     parasitic_low = number(params, "capbank.parasitic_ff.low", minimum=0) / 1e3
     parasitic_high = number(params, "capbank.parasitic_ff.high", minimum=0) / 1e3
     if parasitic_low > parasitic_high:
@@ -453,7 +489,12 @@ def size(params):
         raise SizingError(f"the varactor range of {1e3 * varactor_range:.1f} fF covers the whole tuning range "
                           f"of {1e3 * tuning_range:.1f} fF, so the capbank has nothing to switch")
     lsb = capbank_range / (2 ** bits - 1)
-    capbank_off = capbank_range / (on_off - 1)
+
+    # UNIT CELL
+    unit_mim = unit_mim_for_step(lsb, switch_node)
+    unit_on = unit_on_pf(unit_mim, fringe)
+    unit_off = unit_off_pf(unit_mim, switch_node, fringe)
+    capbank_off = (2 ** bits - 1) * unit_off + fixed
     padding = {}
     for end, parasitic in (("low", parasitic_low), ("high", parasitic_high)):
         padding[end] = top_tt - parasitic - capbank_off - varactor_min
@@ -461,6 +502,11 @@ def size(params):
             raise SizingError(f"the tank cannot reach the top of the band with the {end} parasitic estimate, "
                               f"code 0 needs {1e3 * top_tt:.1f} fF and the parasitics, capbank off state and "
                               f"varactor minimum already give {1e3 * (top_tt - padding[end]):.1f} fF")
+
+    mim_area = number(params, "capbank.mim_ff_per_um2", above=0) / 1e3
+    mim_edge = number(params, "capbank.mim_ff_per_um", minimum=0) / 1e3
+    unit_side = mim_side_um(unit_mim, mim_area, mim_edge)
+    padding_units = 2 * round(padding["high"] / unit_on / 2)
 
     steps = {end: step_mhz(f, lsb, c) for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
     varactor_mhz = {end: step_mhz(f, varactor_range, c)
@@ -540,6 +586,12 @@ def size(params):
         "capbank_off_ff": capbank_off * 1e3,
         "padding_low_parasitic_ff": padding["low"] * 1e3,
         "padding_high_parasitic_ff": padding["high"] * 1e3,
+        "unit_on_ff": unit_on * 1e3,
+        "unit_off_ff": unit_off * 1e3,
+        "unit_ratio": unit_on / unit_off,
+        "unit_mim_ff": unit_mim * 1e3,
+        "unit_mim_um": unit_side,
+        "padding_units": padding_units,
         "top_step_mhz": steps["top"],
         "bottom_step_mhz": steps["bottom"],
         "top_varactor_mhz": varactor_mhz["top"],
@@ -644,9 +696,16 @@ def render(params, sizing):
 
     capbank = _section(
         "Capbank",
-        ["The capbank covers the tuning range less the varactor range. Its off state follows from the on/off "
-         "ratio of a switched unit, and the always-on padding section fills what the parasitics, the off "
-         "capacitance and the smallest varactor capacitance leave of code 0 at tt.",
+        ["The capbank covers the tuning range less the varactor range, in binary steps of one LSB. The "
+         "always-on padding section fills what the parasitics, the capbank's off state and the smallest "
+         "varactor capacitance leave of code 0 at tt.",
+         "A unit is a square cap_cmim on each side with a switch between them. On, the unit gives half of "
+         "one MIM. Off, each MIM is in series with its switch node, whose capacitance to ground and across "
+         "the switch, the fringe of the top plate over the bottom plate's margin and the bank's fixed "
+         "capacitance to VSS are taken from the extracted bank (capbank note). The MIM is solved so that "
+         "the on state less the off state is one LSB. The padding is drawn as whole unit pairs tied to VSS, "
+         "the even count nearest the padding at the high parasitic estimate, until the block's extraction "
+         "gives the real parasitics.",
          f"One LSB step and the varactor range are converted to frequency at the tt band ends, over "
          f"{vctrl}. The overlap is the varactor range less one step."],
         _table(["Quantity (differential)", "Value"], [
@@ -655,6 +714,12 @@ def render(params, sizing):
             ["capbank off capacitance", f"{s.capbank_off_ff:.1f} fF"],
             [f"padding with {parasitic['low']:g} fF of parasitics", f"{s.padding_low_parasitic_ff:.1f} fF"],
             [f"padding with {parasitic['high']:g} fF of parasitics", f"{s.padding_high_parasitic_ff:.1f} fF"],
+            ["unit on state", f"{s.unit_on_ff:.3f} fF"],
+            ["unit off state", f"{s.unit_off_ff:.3f} fF"],
+            ["unit on/off ratio", f"{s.unit_ratio:.2f}"],
+            ["unit cap_cmim, each side", f"{s.unit_mim_ff:.3f} fF"],
+            ["unit cap_cmim side", f"{s.unit_mim_um:.3f} um"],
+            [f"padding units at {parasitic['high']:g} fF", f"{s.padding_units}"],
         ]),
         _table(["Band end at tt", "LSB step (MHz)", "Varactor range (MHz)", "Overlap (MHz)"], [
             ["top, code 0", f"{s.top_step_mhz:.2f}", f"{s.top_varactor_mhz:.1f}", f"{s.top_overlap_mhz:.1f}"],

@@ -129,16 +129,60 @@ def test_bottom_corner_must_be_the_fastest(params):
 
 
 # CAPBANK
+NODE = 2.31e-15
+FRINGE = 0.40e-15
+FIXED = 17.6e-15
+
+
+def hand_unit(lsb):
+    mim = lsb + math.sqrt(lsb ** 2 + 2 * lsb * NODE)
+    on = (mim + FRINGE) / 2
+    off = (mim * NODE / (mim + NODE) + FRINGE) / 2
+    return mim, on, off
+
+
 def test_capbank_against_hand_values(nominal):
     capbank = C_BOTTOM_TT - C_TOP_TT - 100e-15
     lsb = capbank / 255
-    off = capbank / (3 - 1)
+    mim, on, off = hand_unit(lsb)
+    bank_off = 255 * off + FIXED
     assert close(nominal.capbank_range_pf, capbank * 1e12)
     assert close(nominal.lsb_ff, lsb * 1e15)
-    assert close(nominal.capbank_off_ff, off * 1e15)
-    assert close(nominal.padding_low_parasitic_ff, (C_TOP_TT - 450e-15 - off - 60e-15) * 1e15)
-    assert close(nominal.padding_high_parasitic_ff, (C_TOP_TT - 585e-15 - off - 60e-15) * 1e15)
+    assert close(nominal.unit_mim_ff, mim * 1e15)
+    assert close(nominal.unit_on_ff - nominal.unit_off_ff, lsb * 1e15)
+    assert close(nominal.capbank_off_ff, bank_off * 1e15)
+    assert close(nominal.padding_low_parasitic_ff, (C_TOP_TT - 450e-15 - bank_off - 60e-15) * 1e15)
+    assert close(nominal.padding_high_parasitic_ff, (C_TOP_TT - 585e-15 - bank_off - 60e-15) * 1e15)
     assert close(nominal.padding_low_parasitic_ff - nominal.padding_high_parasitic_ff, 135.0)
+
+
+def test_unit_against_hand_values(nominal):
+    # 2.166 fF steps with a 2.31 fF switch node: 6.00 fF of MIM, a 1.95 um square at 1.5 fF/um2 and 0.04 fF/um
+    assert close(nominal.unit_mim_ff, 6.001, 1e-3)
+    assert nominal.unit_mim_um == pytest.approx(1.95)
+    side = nominal.unit_mim_um
+    assert abs(1.5 * side ** 2 + 0.16 * side - nominal.unit_mim_ff) < 0.05
+    assert close(nominal.unit_ratio, nominal.unit_on_ff / nominal.unit_off_ff)
+    assert nominal.padding_units == 2
+
+
+def test_larger_switch_node_needs_a_larger_unit(params, nominal):
+    params["capbank"]["switch_node_ff"] = 4.62
+    params["capbank"]["parasitic_ff"] = {"low": 300.0, "high": 300.0}
+    larger = sizing.size(params)
+    assert larger.unit_mim_ff > nominal.unit_mim_ff
+    assert close(larger.unit_on_ff - larger.unit_off_ff, nominal.lsb_ff)
+    assert larger.capbank_off_ff > nominal.capbank_off_ff
+
+
+@pytest.mark.parametrize("key, value", [("switch_node_ff", -0.1), ("unit_fringe_ff", "0.4"), ("fixed_ff", None)])
+def test_garbled_unit_parameters_refused(params, key, value):
+    if value is None:
+        del params["capbank"][key]
+        refused(params, f"capbank.{key}")
+    else:
+        params["capbank"][key] = value
+        refused(params, f"capbank.{key}")
 
 
 def test_step_and_overlap_at_both_ends(nominal):

@@ -1,0 +1,12 @@
+* {{ cell }}, rendered by python3 -m tankcells.build from design/hbvco.toml, do not edit
+.subckt {{ cell }} {{ ports | join(' ') }}
+{% for mim in mims -%}
+X{{ mim.name }} {{ mim.plus }} {{ mim.minus }} cap_cmim w={{ '%g' % mim.side_um }}u l={{ '%g' % mim.side_um }}u
+{% endfor -%}
+{% for device in devices -%}
+X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.bulk }} {{ device.model }} w={{ '%g' % device.w_um }}u l={{ '%g' % device.l_um }}u ng={{ device.fingers }}
+{% endfor -%}
+{% for resistor in resistors -%}
+X{{ resistor.name }} {{ resistor.plus }} {{ resistor.minus }} VSS rppd w={{ '%g' % resistor.width_um }}u l={{ '%g' % resistor.length_um }}u
+{% endfor -%}
+.ends {{ cell }}

@@ -1,0 +1,165 @@
+import collections
+import copy
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from tankcells import build, capbank, inventory, netlist, sizing, tech
+
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
+MOS_BUDGET = 50
+
+
+@pytest.fixture(scope="module")
+def params():
+    return build.capbank_parameters()
+
+
+@pytest.fixture(scope="module")
+def built(params, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capbank")
+    build.write_capbank(params, folder, folder)
+    tech.load_pcells()
+    layout = db.Layout()
+    layout.read(str(folder / "capbank.gds"))
+    listed = netlist.read_devices((folder / "capbank.spice").read_text(), "capbank", MODELS)
+    # keep the layout alive with its cell
+    return layout, layout.cell("capbank"), listed
+
+
+def mos_of(listed):
+    return [device for device in listed if device[1].startswith("sg13")]
+
+
+# DEVICE LIST
+def test_placed_transistors_equal_netlisted(built):
+    _, cell, listed = built
+    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_devices(mos_of(listed)))
+
+
+def test_missing_switch_is_seen(built, params):
+    _, cell, _ = built
+    text = build.capbank_netlist(params)
+    shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMS0 "))
+    listed = netlist.read_devices(shorter, "capbank", MODELS)
+    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_devices(mos_of(listed)))
+
+
+def test_placed_mims_are_the_netlisted_ones_and_the_dummies(built, params):
+    _, cell, listed = built
+    placed = collections.Counter(
+        (round(netlist.spice_number(p["w"]) * 1e6, 4), round(netlist.spice_number(p["l"]) * 1e6, 4))
+        for name, p in inventory.placed_pcells(cell) if name == "cmim")
+    netlisted = [device for device in listed if device[1] == "cap_cmim"]
+    dummies = 2 * sum(row.units for row in params.rows() if row.kind == "dummy")
+    assert set(placed) == {(params.unit_um, params.unit_um)}
+    assert sum(placed.values()) == len(netlisted) + dummies
+    assert all((w, l) == (params.unit_um, params.unit_um) for _, _, w, l, _ in netlisted)
+
+
+def test_placed_resistors_equal_netlisted(built, params):
+    _, cell, listed = built
+    placed = [(round(netlist.spice_number(p["l"]) * 1e6 * p["NumberOfSegments"], 4),
+               round(netlist.spice_number(p["w"]) * 1e6, 4))
+              for name, p in inventory.placed_pcells(cell) if name == "rppd"]
+    netlisted = [(l_um, w_um) for _, model, w_um, l_um, _ in listed if model == "rppd"]
+    assert sorted(placed) == sorted(netlisted)
+    assert len(netlisted) == 2 * params.bits + 2
+
+
+def test_transistors_within_the_instance_budget(params):
+    # Magic keeps one instance for each finger
+    assert sum(device.fingers for device in params.transistors()) <= MOS_BUDGET
+
+
+# BINARY WEIGHTS
+def test_each_bit_has_its_binary_share(params):
+    units = collections.Counter()
+    for mim in params.mims():
+        units[(mim.plus, mim.minus)] += 1
+    for bit in range(params.bits):
+        assert units[("TANKP", f"A{bit}")] == units[("TANKN", f"B{bit}")] == 2 ** bit
+    assert units[("TANKP", "VSS")] == units[("TANKN", "VSS")] == params.padding_units
+
+
+@pytest.mark.parametrize("bit", range(8))
+def test_switch_width_follows_the_weight(params, bit):
+    device = params.switch(bit)
+    assert device.fingers % 2 == 1
+    assert device.finger_um <= params.finger_max_um
+    assert device.w_um == pytest.approx(2 ** bit * params.switch_um_per_unit, rel=1e-3)
+
+
+# PLACEMENT
+def test_rows_share_one_centroid(params):
+    rows = params.rows()
+    centre = len(rows) // 2
+    weight = collections.defaultdict(float)
+    count = collections.defaultdict(int)
+    for index, row in enumerate(rows):
+        key = (row.kind, row.bit)
+        weight[key] += (index - centre) * row.units
+        count[key] += row.units
+    for key in count:
+        assert weight[key] / count[key] == pytest.approx(0.0), key
+
+
+def test_dummy_rows_close_the_array(params):
+    rows = params.rows()
+    assert rows[0].kind == rows[-1].kind == "dummy"
+    assert rows[0].units == rows[-1].units == params.columns
+
+
+def test_halves_mirror_about_the_axis(built):
+    _, cell, _ = built
+    placements = [(inst.cell.name, inst.trans) for inst in cell.each_inst() if inst.cell.name == "capbank_half"]
+    assert sorted(str(trans) for _, trans in placements) == sorted([str(db.Trans()), str(db.Trans(db.Trans.M90))])
+
+
+def test_every_port_is_labelled(built, params):
+    _, cell, _ = built
+    texts = set()
+    for layer in cell.layout().layer_indexes():
+        for shape in cell.shapes(layer).each():
+            if shape.is_text():
+                texts.add(shape.text_string)
+    assert set(capbank.ports(params.bits)) <= texts
+
+
+# REFUSALS
+def build_broken(old, new, tmp_path):
+    text = open("design/hbvco.toml").read()
+    assert old in text
+    broken = tmp_path / "hbvco.toml"
+    broken.write_text(text.replace(old, new))
+    (tmp_path / "gmid_lv_nmos.csv").write_text(open("design/gmid_lv_nmos.csv").read())
+    return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("bias_segments = 5", "bias_segments = 4", "bias_segments"),
+    ("columns = 16", 'columns = "16"', "capbank.columns"),
+    ("switch_um_per_unit = 2.7", "switch_um_per_unit = 0", "switch_um_per_unit"),
+])
+def test_build_refuses_a_garbled_capbank(tmp_path, capsys, old, new, word):
+    assert build_broken(old, new, tmp_path) == 1
+    assert word in capsys.readouterr().err
+
+
+def test_unit_under_the_kit_minimum_refused(params):
+    design = sizing.load("design/hbvco.toml")
+    small = copy.deepcopy(design)
+    small["capbank"]["switch_node_ff"] = 0.0
+    small["varactor"]["range_ff"] = 500.0
+    small["capbank"]["parasitic_ff"] = {"low": 100.0, "high": 100.0}
+    sized = sizing.size(small)
+    assert sized.unit_mim_um < tech.rule("Mim_a")
+    with pytest.raises(sizing.SizingError, match="under the kit"):
+        capbank.CapbankParams.from_design(small, sized)
+
+
+def test_switch_finger_under_the_kit_minimum_refused(params):
+    narrow = dataclasses.replace(params, switch_um_per_unit=0.25)
+    with pytest.raises(tech.TechError, match="under 0.3"):
+        capbank.build(narrow)
