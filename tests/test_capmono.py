@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from spice_figures import figures
+
 DECK = Path("benches/capmono.sp")
 POST = Path("benches/capmono.py")
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,15 +24,6 @@ def post(*arguments, folder=None):
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, str(POST), *map(str, arguments)],
                           env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def read(result):

@@ -1,14 +1,14 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from spice_figures import figures
+
 DECK = Path("benches/pair_startup.sp")
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)")
 BONDWIRE_LOSS = (2 * math.pi * 5e9 * 0.8e-9) ** 2 / 0.670206
 
 # SG13G2 Process Specification, section 2.1
@@ -37,15 +37,6 @@ def start(folder, deck):
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 @pytest.fixture(scope="module")
