@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from spice_figures import figures
+from spice_runs import figures, run_folder, start
 
 DECK = Path("benches/capmono.sp")
 POST = Path("benches/capmono.py")
@@ -205,7 +204,7 @@ def hand_q(code, msb=128):
 
 def prepare(folder, netlist):
     folder.mkdir()
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run_folder(folder)
     text = DECK.read_text()
     if "netlist/capbank.spice" not in text:
         raise AssertionError("deck does not include netlist/capbank.spice")
@@ -220,16 +219,8 @@ def with_msb(path, msb):
     return path
 
 
-def start(folder):
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", "capmono.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     root = tmp_path_factory.mktemp("capmono")
     netlists = {
         "ideal": IDEAL,
@@ -241,7 +232,7 @@ def runs(tmp_path_factory):
     started = {}
     for name, netlist in netlists.items():
         prepare(root / name, netlist)
-        started[name] = start(root / name)
+        started[name] = start(root / name, "capmono.sp")
     results = {}
     for name, process in started.items():
         output, _ = process.communicate()

@@ -1,12 +1,9 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from spice_figures import figures
+from spice_runs import figures, run_folder, start
 
 DECK = Path("benches/pair_startup.sp")
 BONDWIRE_LOSS = (2 * math.pi * 5e9 * 0.8e-9) ** 2 / 0.670206
@@ -33,18 +30,9 @@ def variant(folder, name, *edits):
     return path
 
 
-def start(folder, deck):
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("pair_startup")
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    folder = run_folder(tmp_path_factory.mktemp("pair_startup"))
     decks = {
         "tt": variant(folder, "tt"),
         "below": variant(folder, "below", (".param itail=4.2m", ".param itail=0.78m")),
