@@ -54,7 +54,10 @@ Magic extracts 46 MOS instances, under the 50 that the CI budget allows the cell
 Placement
 ---------
 
-Each half is 27 rows of 16 unit sites, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies. Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows. Along a row the units start at the inner end, so the bits that fill only part of a row (bits 0 to 4 and the padding) have their centroid nearer the inner end than the full rows.
+Each half is 27 rows of 16 unit sites, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies. Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows. Along a row the units start at the inner end. Bits 5 to 7 fill whole rows and share the centroid along the rows too, but the bits that fill only part of a row (bits 0 to 4 and the padding) have theirs nearer the inner end.
+
+* A linear gradient of g per um along the rows moves a bit of n units whose centroid lies d um off the centre by n g d units. Bit 4 has the largest product, 8 units at 13.8 um.
+* An earlier layout of this cell centred the partial rows, with their bottom plates reaching the inner end through the empty sites. Those plates ran under the top plate and beside the neighbouring rows, and the bank lost its monotonicity, -1.8 LSB between codes 95 and 96 at tt. We keep the units at the inner end.
 
 * A Metal5 bottom plate runs along each row and reaches a Metal4 trunk of its bit, between the array and the centre column. Bit 7's trunk lies next to the column, so its current has the shortest path.
 * A Metal3 plate joins each trunk to its switch.
@@ -86,7 +89,7 @@ Monotonicity over mismatch, from ``signoff run signoff/hbvco.toml`` (row mismatc
 Unit model for the sizing
 -------------------------
 
-The sizing solves the unit MIM so that its on state less its off state is one LSB. It takes three figures from the extracted bank, worked by hand from the tt run above.
+The sizing solves the unit MIM so that its on state less its off state is one LSB. It takes three figures from the extracted bank, worked out from the tt run above.
 
 * The bank's fixed capacitance to VSS, 17.6 fF differential, is half the 35.2 fF of extracted capacitors between TANKP and VSS.
 * One unit's on state is (841.7 - 17.6) / 257 = 3.207 fF, over 255 units and 2 padding units. Against half of the 6.016 fF MIM, this leaves a fringe of 0.40 fF on each side, from the top plate over the bottom plate's margin.

@@ -150,6 +150,11 @@ Found while the capbank was drawn and extracted. The figures are in the capbank 
      - medium
      - None. The bank is monotonic with at least 0.37 LSB in every mismatch sample, and its largest step, about 44 MHz at the band top, stays far under the varactor range.
      - Row mismatch_capbank_monotonic, 40 samples. The coverage bench's overlap of adjacent codes in build step 6.
+   * - C4
+     - Bits 0 to 4 and the padding fill only part of their rows, with their units at the inner end, so their centroid along the rows is not the array's. A gradient along the rows moves them against the full rows. Centring them, with their bottom plates reaching the inner end through the empty sites, made the bank non-monotonic (-1.8 LSB between codes 95 and 96 at tt).
+     - low
+     - None. The rows of every bit are mirrored about the centre row, so the centroids are common across the rows. The error along the rows is n g d units for a gradient g, largest for bit 4 (8 units at 13.8 um).
+     - ``tests/test_capbank.py::test_rows_share_one_centroid`` across the rows only. No bench simulates a gradient.
 
 Listed misses
 -------------
