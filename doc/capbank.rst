@@ -10,7 +10,7 @@ Design
 * Off (CAP[k] at 0 V), each switch node is held at VMID, half of VDD, through a bias resistor. Each MIM is then in series with its switch node's capacitance, to ground and across the switch.
 * Each switch node has its own rppd bias resistor to a node X[k], and X[k] is driven by a small inverter on CAP[k] that runs from VMID. An rppd divider of two equal resistors makes VMID from VDD, so it draws about 20 uA. The inverters draw no static current.
 * Two unit pairs tied to VSS form the always-on padding section.
-* A full row of dummy units closes each half of the array at the top and at the bottom. Both plates of a dummy are on the tank node, so extraction sees a shorted capacitor and LVS drops it.
+* A full row of dummy units closes each half of the array at the top and at the bottom, and one dummy ends every other row at the outer edge. Both plates of a dummy are on the tank node, so extraction sees a shorted capacitor and LVS drops it.
 
 Layout, netlist and sizes come from one parameter object (``tankcells/capbank.py``). The unit's MIM size and the padding count come from the sizing report.
 
@@ -45,7 +45,7 @@ Bit  Units per side  Switch width (um)   Fingers x finger (um)
 7    128             345.54              13 x 26.58
 ===  ==============  ==================  =======================
 
-* Unit cap_cmim, 1.95 um square, about 6.0 fF.
+* Unit cap_cmim, 1.94 um square, about 6.0 fF.
 * Bias resistors, rppd 0.5 um wide, five segments of 12 um, one for each switch node and two for the VMID divider.
 * Inverters, sg13_lv_nmos and sg13_lv_pmos of 0.5/0.13 um. The PMOS and its n-well sit at VMID.
 
@@ -54,7 +54,7 @@ Magic extracts 46 MOS instances, under the 50 that the CI budget allows the cell
 Placement
 ---------
 
-Each half is 27 rows of 16 unit sites, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies. Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows. Along a row the units start at the inner end. Bits 5 to 7 fill whole rows and share the centroid along the rows too, but the bits that fill only part of a row (bits 0 to 4 and the padding) have theirs nearer the inner end.
+Each half is 27 rows of 16 unit sites and an outer column of dummies, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies. Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows. Along a row the units start at the inner end. Bits 5 to 7 fill whole rows and share the centroid along the rows too, but the bits that fill only part of a row (bits 0 to 4 and the padding) have theirs nearer the inner end.
 
 * A linear gradient of g per um along the rows moves a bit of n units whose centroid lies d um off the centre by n g d units. Bit 4 has the largest product, 8 units at 13.8 um.
 * An earlier layout of this cell centred the partial rows, with their bottom plates reaching the inner end through the empty sites. Those plates ran under the top plate and beside the neighbouring rows, and the bank lost its monotonicity, -1.8 LSB between codes 95 and 96 at tt. We keep the units at the inner end.
@@ -74,16 +74,16 @@ Differential capacitance and Q at 5 GHz, from ``signoff sim signoff/hbvco.toml c
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
 Corner  Code 0 (fF)    Code 255 (fF)    Range (fF)  Sizing (fF)  Difference  LSB (fF)  Q code 0   Q code 255
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
-tt      288.5          841.7            553.2       552.4        +0.1%       2.169     116        48.3
-ss      298.8          914.6            615.8       607.6        +1.3%       2.415     120        35.4
-ff      277.8          768.5            490.7       497.2        -1.3%       1.924     113        62.2
+tt      291.1          841.0            549.9       552.4        -0.5%       2.157     118        48.7
+ss      301.3          913.2            611.9       607.6        +0.7%       2.399     121        35.7
+ff      280.4          768.5            488.1       497.2        -1.8%       1.914     115        62.7
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
 
-The range and the LSB lie within 1.4% of the sizing at every corner. Code 0 at tt, 288.5 fF, is the sizing's off state and padding, 281.3 and 6.4 fF, within 0.3%.
+The range and the LSB lie within 1.8% of the sizing at every corner. Code 0 at tt, 291.1 fF, is the sizing's off state and padding, 285.7 and 6.4 fF, within 0.4%.
 
 Monotonicity over mismatch, from ``signoff run signoff/hbvco.toml`` (row mismatch_capbank_monotonic, 40 samples at tt):
 
-* The smallest step lies between 0.370 and 0.379 LSB in the 40 samples, always between codes 254 and 255.
+* The smallest step lies between 0.366 and 0.376 LSB in the 40 samples.
 * One run of the deck with mismatch takes about 16 s of CPU on one thread.
 
 Unit model for the sizing
@@ -91,11 +91,11 @@ Unit model for the sizing
 
 The sizing solves the unit MIM so that its on state less its off state is one LSB. It takes three figures from the extracted bank, worked out from the tt run above.
 
-* The bank's fixed capacitance to VSS, 17.6 fF differential, is half the 35.2 fF of extracted capacitors between TANKP and VSS.
-* One unit's on state is (841.7 - 17.6) / 257 = 3.207 fF, over 255 units and 2 padding units. Against half of the 6.016 fF MIM, this leaves a fringe of 0.40 fF on each side, from the top plate over the bottom plate's margin.
-* One unit's off state is (288.5 - 17.6 - 2 x 3.207) / 255 = 1.037 fF. Solved for the series node, the switch node holds 2.32 fF on each side.
+* The bank's fixed capacitance to VSS, 21.0 fF differential, is half the 42.0 fF of extracted capacitors between TANKP and VSS, from the top plate and the dummies' bottom plates, all on the tank node.
+* One unit's on state is (841.0 - 21.0) / 257 = 3.191 fF, over 255 units and 2 padding units. Against half of the 5.956 fF MIM, this leaves a fringe of 0.43 fF on each side, from the top plate over the bottom plate's margin.
+* One unit's off state is (291.1 - 21.0 - 2 x 3.191) / 255 = 1.034 fF. Solved for the series node, the switch node holds 2.27 fF on each side.
 
-``design/hbvco.toml`` carries 2.31, 0.40 and 17.6 fF. With them the sizing gives a unit on/off ratio of 3.10.
+``design/hbvco.toml`` carries 2.27, 0.43 and 21.1 fF. With them the sizing gives a unit on/off ratio of 3.09.
 
 The switch width per unit is 2.7 um. An earlier layout of this cell with 2.03 um units gave a Q of 50 at code 255 at tt with 3.0 um per unit, against 45 with 2.7 um, but with 3.0 um its off state left no padding at the high parasitic estimate. The band top comes first, since a missed top fails coverage_top outright while Q costs only margin.
 
@@ -107,28 +107,28 @@ The bank is monotonic, but its bits are not exactly binary, and their weight dep
 ===  ===========  ==================
 Bit  From code 0  From the other bits on
 ===  ===========  ==================
-0    0.81         0.38
-1    1.01         0.47
-2    1.05         0.62
-3    1.05         0.75
-4    1.07         0.86
+0    0.80         0.37
+1    1.00         0.46
+2    1.05         0.61
+3    1.04         0.75
+4    1.06         0.86
 5    1.07         0.91
 6    1.07         0.96
 7    1.04         1.00
 ===  ===========  ==================
 
-The largest step is 6.8 LSB, 14.7 fF, between codes 127 and 128. At the band top that is about 44 MHz, against about 300 MHz of varactor range in the sizing, so it leaves the overlap of adjacent codes. The coverage bench checks that on the block.
+The largest step is 7.0 LSB, 15.1 fF, between codes 127 and 128. At the band top that is about 46 MHz, against about 300 MHz of varactor range in the sizing, so it leaves the overlap of adjacent codes. The coverage bench checks that on the block.
 
 We ran the capmono deck on copies of the extracted netlist to find the causes.
 
-* With every extracted wiring capacitor removed, bit 0 steps 1.78 fF from code 0 and from code 254 alike, and the largest step is still 8.7 fF. The fixed capacitance of each switch node (bias resistor body, a single finger's full junctions) weighs most on the small bits.
-* With only the capacitors between switch nodes of different bits on one side removed, bit 0 steps 1.02 fF from both codes. These couplings make the weights depend on the code, since a coupled node sits at the differential ground when its bit is on.
+* With every extracted wiring capacitor removed, bit 0 steps 1.75 fF from code 0 and from code 254 alike, and the largest step is still 8.7 fF. The fixed capacitance of each switch node (bias resistor body, a single finger's full junctions) weighs most on the small bits.
+* With only the capacitors between switch nodes of different bits on one side removed, bit 0 steps 1.01 fF from both codes. These couplings make the weights depend on the code, since a coupled node sits at the differential ground when its bit is on.
 
 Limits of these figures
 -----------------------
 
 * The extraction is capacitive only (parasitics "c"). The Q figures hold the devices, the bias resistors and the substrate, but no metal resistance. The switch strips and trunks lower the real Q, most at the large bits.
-* The plan expects a bank Q near 70. The extracted bank gives 48 at tt and 35 at ss at code 255.
+* The plan expects a bank Q near 70. The extracted bank gives 49 at tt and 36 at ss at code 255.
 * VMID is not decoupled. Noise on it moves the off switches' junction capacitance, which adds FM noise. The phase-noise bench has not looked at it yet.
 * The voltages across the off switches in oscillation come with the stress runs of the start-up bench on the block.
 * The padding is two unit pairs, the sizing's nearest even count at the high parasitic estimate. It is trimmed once the block is extracted.

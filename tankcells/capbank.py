@@ -11,6 +11,7 @@ PMOS = "sg13_lv_pmos"
 MIM_MARGIN_UM = 0.6
 COLUMN_GAP_UM = 0.3
 ROW_GAP_UM = 0.6
+OUTER_MARGIN_UM = 1.0
 RESISTOR_WIDTH_UM = 0.5
 RESISTOR_PITCH_UM = 1.4
 
@@ -108,7 +109,7 @@ class CapbankParams:
                 units -= count
         if self.padding_units:
             outward.append(Row("padding", -1, self.padding_units // 2))
-        outward.append(Row("dummy", -1, self.columns))
+        outward.append(Row("dummy", -1, self.columns + 1))
         return list(reversed(outward)) + [Row("bit", 0, 1)] + outward
 
     # SWITCHES
@@ -127,6 +128,10 @@ class CapbankParams:
     def bias(self, bit, side):
         net = f"{side}{bit}"
         return Resistor(f"R{side}{bit}", net, f"X{bit}", self.bias_segments, self.bias_segment_um)
+
+    def dummies(self):
+        """Dummy units of one side, the edge rows and one at the outer end of every other row."""
+        return sum(row.units if row.kind == "dummy" else 1 for row in self.rows())
 
     def divider(self):
         return (Resistor("RTOP", "VDD", "VMID", self.bias_segments, self.bias_segment_um),
@@ -223,7 +228,7 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
         trunk_x[bit] = (x - width, x)
         x -= width + trunk_gap
     array_right = x - 0.4
-    array_left = array_right - params.columns * pitch + COLUMN_GAP_UM
+    array_left = array_right - (params.columns + 1) * pitch + COLUMN_GAP_UM - OUTER_MARGIN_UM
 
     # ROWS
     row_y = []
@@ -242,10 +247,20 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
             continue
         run_left = array_right - row.units * pitch + COLUMN_GAP_UM
         draw.box(cell, "Metal5.drawing", run_left, low, array_right, high)
+        size = tech.rule("TV1_a")
+        middle = (low + high) / 2
+
+        # OUTER DUMMY
+        # tie its bottom plate to the top plate through a TopVia1 beside the MIM
+        if row.kind != "dummy":
+            outer = array_right - (params.columns + 1) * pitch + COLUMN_GAP_UM
+            _place(cell, "cmim", {"model": "cap_cmim", "w": f"{unit:g}u", "l": f"{unit:g}u"},
+                   db.Trans(draw.units(outer + MIM_MARGIN_UM), draw.units(mim_low)))
+            draw.box(cell, "Metal5.drawing", outer - 0.7, low, outer + pitch - COLUMN_GAP_UM, high)
+            draw.box(cell, "TopVia1.drawing", outer - 0.35 - size / 2, middle - size / 2, outer - 0.35 + size / 2,
+                     middle + size / 2)
 
         if row.kind == "dummy":
-            size = tech.rule("TV1_a")
-            middle = (low + high) / 2
             for column in range(row.units - 1):
                 x_centre = array_right - (column + 1) * pitch + COLUMN_GAP_UM / 2
                 draw.box(cell, "TopVia1.drawing", x_centre - size / 2, middle - size / 2,
@@ -276,10 +291,10 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
     left, right = trunk_x[-1]
     draw.box(cell, "Metal3.drawing", left, pad_band[0], ring_x + 0.2, pad_band[1])
     draw.cut_array(cell, "Via3", left, pad_band[0], right, pad_band[1], 0.05, 0.05)
+    drop = (ring_x - 0.25, pad_band[0], ring_x + 0.25, pad_band[1])
     for metal, cut in (("Metal2", "Via2"), ("Metal1", "Via1")):
-        draw.box(cell, f"{metal}.drawing", ring_x - 0.25, pad_band[0], ring_x + 0.25, pad_band[1])
-    draw.cut_array(cell, "Via2", ring_x - 0.25, pad_band[0], ring_x + 0.25, pad_band[1], 0.03, 0.05)
-    draw.cut_array(cell, "Via1", ring_x - 0.25, pad_band[0], ring_x + 0.25, pad_band[1], 0.03, 0.05)
+        draw.box(cell, f"{metal}.drawing", *drop)
+        draw.cut_array(cell, cut, *drop, 0.03, 0.05)
     spans[-1].append(pad_band)
 
     # TRUNKS

@@ -52,7 +52,7 @@ def test_placed_mims_are_the_netlisted_ones_and_the_dummies(built, params):
         (round(netlist.spice_number(p["w"]) * 1e6, 4), round(netlist.spice_number(p["l"]) * 1e6, 4))
         for name, p in inventory.placed_pcells(cell) if name == "cmim")
     netlisted = [device for device in listed if device[1] == "cap_cmim"]
-    dummies = 2 * sum(row.units for row in params.rows() if row.kind == "dummy")
+    dummies = 2 * params.dummies()
     assert set(placed) == {(params.unit_um, params.unit_um)}
     assert sum(placed.values()) == len(netlisted) + dummies
     assert all((w, l) == (params.unit_um, params.unit_um) for _, _, w, l, _ in netlisted)
@@ -108,7 +108,8 @@ def test_rows_share_one_centroid(params):
 def test_dummy_rows_close_the_array(params):
     rows = params.rows()
     assert rows[0].kind == rows[-1].kind == "dummy"
-    assert rows[0].units == rows[-1].units == params.columns
+    assert rows[0].units == rows[-1].units == params.columns + 1
+    assert params.dummies() == 2 * (params.columns + 1) + len(rows) - 2
 
 
 def test_halves_mirror_about_the_axis(built):
