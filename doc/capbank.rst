@@ -59,6 +59,9 @@ Each half is 27 rows of 16 unit sites and an outer column of dummies, the right 
 * A linear gradient of g per um along the rows moves a bit of n units whose centroid lies d um off the centre by n g d units. Bit 4 has the largest product, 8 units at 13.8 um.
 * An earlier layout of this cell centred the partial rows, with their bottom plates reaching the inner end through the empty sites. Those plates ran under the top plate and beside the neighbouring rows, and the bank lost its monotonicity, -1.8 LSB between codes 95 and 96 at tt. We keep the units at the inner end.
 
+Wiring
+------
+
 * A Metal5 bottom plate runs along each row and reaches a Metal4 trunk of its bit, between the array and the centre column. Bit 7's trunk lies next to the column, so its current has the shortest path.
 * A Metal3 plate joins each trunk to its switch.
 * The centre column holds one slice for each bit, with the switch, the two bias resistors and the inverter. The switch lies across the axis with its fingers horizontal. Drain strips run on Metal2 to the left bar and source strips on Metal3 to the right bar, with vias every 2 um and 4 um. Drains and sources on different metals, with sparse vias, keep the capacitance between them low, since it adds to the off state.
@@ -79,7 +82,7 @@ ss      301.3          913.2            611.9       607.6        +0.7%       2.3
 ff      280.4          768.5            488.1       497.2        -1.8%       1.914     115        62.7
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
 
-The range and the LSB lie within 1.8% of the sizing at every corner. Code 0 at tt, 291.1 fF, is the sizing's off state and padding, 285.7 and 6.4 fF, within 0.4%.
+The range and the LSB lie within 1.8% of the sizing at every corner. The smallest step of the same runs is 0.37, 0.38 and 0.36 LSB at tt, ss and ff, each between codes 254 and 255. Code 0 at tt, 291.1 fF, is the sizing's off state and padding, 285.7 and 6.4 fF, within 0.4%.
 
 Monotonicity over mismatch, from ``signoff run signoff/hbvco.toml`` (row mismatch_capbank_monotonic, 40 samples at tt):
 

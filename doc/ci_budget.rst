@@ -30,12 +30,12 @@ Magic keeps one instance for each gate finger, so the extracted pair has 24 pair
 Capbank
 -------
 
-Magic extracts the capbank with 46 MOS instances (30 switch fingers and 16 inverter devices), 514 cap_cmim, 118 shorted dummy cap_cmim and 90 rppd segments, against a budget of 50 MOS instances. Its monotonicity bench runs 256 one-point .ac analyses in one ngspice run. One run with mismatch, run three times again from a sample's run folder of ``signoff run``, took 15.4 to 16.4 s of wall time on one thread (10.6 to 11.0 s user, 4.8 to 5.3 s system) and 45 MB. The row's 40 samples are 640 s of CPU, which signoff spreads over the cores.
+Magic extracts the capbank with 46 MOS instances (30 switch fingers and 16 inverter devices), 514 cap_cmim, 118 shorted dummy cap_cmim and 90 rppd segments, against a budget of 50 MOS instances. Its monotonicity bench runs 256 one-point .ac analyses in one ngspice run. One run with mismatch, run three times again from a sample's run folder of ``signoff run`` while a CI run shared the machine, took 10.7 to 11.1 s of user and 5.0 to 5.8 s of system time on one thread, and 46 MB. The row's 40 samples are about 650 s of CPU, which signoff spreads over the cores.
 
 This landing's CI
 -----------------
 
-``bash .ci/run`` on a fresh clone of ed10692, with an empty HOME, took 105 s of wall time. The signoff phases, as it printed them:
+``bash .ci/run`` on a fresh clone of 0c27182, with an empty HOME, took 114 s of wall time, while the three timing runs above shared the machine. The signoff phases, as it printed them:
 
 ==========  ============
 Check       Wall (s)
@@ -45,11 +45,11 @@ rebuilt     0
 lvs         1
 pex         1
 drc         6
-spec        85
+spec        92
 faults      6
 ==========  ============
 
-Install and build took 2 s. pytest took 11 s. The spec phase is the capbank's 40 mismatch samples. On 2 cores it would take about 5 minutes.
+Install and build took 2 s. pytest took 12 s. The spec phase is the capbank's 40 mismatch samples. On 2 cores it would take about 5 minutes.
 
 Estimate for the block
 ----------------------
@@ -58,7 +58,7 @@ These are estimates from the pair's figures, not measurements. They scale the tr
 
 * The block should stay near 200 MOS instances after extraction. At 1.5 s per instance, one 100 ns start-up transient costs about 5 minutes of CPU, and the 510 MIM units add linear elements on top.
 * Spec at three corners. Start-up runs twice a corner (about 30 minutes of CPU), coverage runs two short transients a corner (about 20 ns each, 6 minutes) and the 256-code capacitance in .ac, Kvco ramps of 40 ns or more at codes 0 and 255 and at each group boundary (about 60 minutes). Spread over 8 cores this is 12 to 14 minutes of wall time, against the 14 minutes budgeted.
-* Mismatch rows. 40 samples of ``div2`` over 32 input periods and 40 .ac sweeps of ``capbank`` are short, a few minutes of CPU in all.
+* Mismatch rows. 40 samples of ``div2`` over 32 input periods are short. The capbank's 40 samples take about 650 s of CPU, measured above, most of it in the 256 .ac analyses of each run.
 * Faults on one core each. ``narrowed_pair`` re-extracts and runs start-up at three corners, about 15 minutes, which is the whole fault budget. ``capbank_msb_open`` with coverage takes about 6 minutes. Start-up is therefore the bench to shorten first, by a shorter run at the corners where the pair starts early.
 * DRC, LVS and PEX of every cell. The pair and the capbank take 8 s together, the capbank's 632 MIM units included, well under the 2 to 3 minutes that we had expected for 256 units.
 

@@ -270,7 +270,6 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
         # EXTENSION TO THE TRUNK
         bit = row.bit if row.kind == "bit" else -1
         left, right = trunk_x[bit]
-        middle = (low + high) / 2
         reach = min(2.0, high - low)
         draw.box(cell, "Metal5.drawing", array_right, middle - reach / 2, right, middle + reach / 2)
         draw.cut_array(cell, "Via4", left, middle - reach / 2, right, middle + reach / 2, 0.05, 0.05)
