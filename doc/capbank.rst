@@ -102,6 +102,26 @@ The sizing solves the unit MIM so that its on state less its off state is one LS
 
 The switch width per unit is 2.7 um. An earlier layout of this cell with 2.03 um units gave a Q of 50 at code 255 at tt with 3.0 um per unit, against 45 with 2.7 um, but with 3.0 um its off state left no padding at the high parasitic estimate. The band top comes first, since a missed top fails coverage_top outright while Q costs only margin.
 
+Off-state bias
+--------------
+
+The off switch nodes sit at VMID, half of VDD, for two reasons. A higher bias shrinks the junction capacitance of the off switches. But the node swings with the tank, and with the gate at 0 V a node held at VDD would reach about 1.73 V at ff at the band top, past the 1.65 V rating that the project cites for the 1.2 V devices. At half of VDD it stays well inside the rating and above 0 V.
+
+We measured what the bias frees by forcing VMID from a voltage source in a copy of the extracted netlist, with the capmono deck at tt. Code 255 does not move, since every switch node of an on bit sits at 0 V.
+
+==========  ============  ==========
+VMID (V)    Code 0 (fF)   Q code 0
+==========  ============  ==========
+0           302.3         127
+0.3         296.1         122
+0.6         291.1         118
+0.7         289.5         117
+0.9         286.7         114
+1.2         282.9         111
+==========  ============  ==========
+
+Half of VDD frees 11.3 fF of code 0 against a grounded node, and VDD would free 8.1 fF more. These are small-signal figures. The swing moves the junction capacitance over each cycle, which the oscillating block shows.
+
 Bit weights
 -----------
 

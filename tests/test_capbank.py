@@ -1,6 +1,7 @@
 import collections
 import copy
 import dataclasses
+import types
 
 import klayout.db as db
 import pytest
@@ -148,16 +149,26 @@ def test_build_refuses_a_garbled_capbank(tmp_path, capsys, old, new, word):
     assert word in capsys.readouterr().err
 
 
-def test_unit_under_the_kit_minimum_refused(params):
+@pytest.mark.parametrize("side_um, accepted", [(1.14, True), (1.13, False)])
+def test_unit_at_the_kit_minimum(side_um, accepted):
     design = sizing.load("design/hbvco.toml")
-    small = copy.deepcopy(design)
-    small["capbank"]["switch_node_ff"] = 0.0
-    small["varactor"]["range_ff"] = 500.0
-    small["capbank"]["parasitic_ff"] = {"low": 100.0, "high": 100.0}
-    sized = sizing.size(small)
+    sized = types.SimpleNamespace(unit_mim_um=side_um, padding_units=2)
+    if accepted:
+        assert capbank.CapbankParams.from_design(design, sized).unit_um == side_um
+    else:
+        with pytest.raises(sizing.SizingError, match="under the kit"):
+            capbank.CapbankParams.from_design(design, sized)
+
+
+def test_small_switch_node_gives_a_unit_under_the_kit_minimum():
+    design = copy.deepcopy(sizing.load("design/hbvco.toml"))
+    design["capbank"]["switch_node_ff"] = 0.0
+    design["varactor"]["range_ff"] = 500.0
+    design["capbank"]["parasitic_ff"] = {"low": 100.0, "high": 100.0}
+    sized = sizing.size(design)
     assert sized.unit_mim_um < tech.rule("Mim_a")
     with pytest.raises(sizing.SizingError, match="under the kit"):
-        capbank.CapbankParams.from_design(small, sized)
+        capbank.CapbankParams.from_design(design, sized)
 
 
 def test_switch_finger_under_the_kit_minimum_refused(params):
