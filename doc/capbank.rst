@@ -105,7 +105,7 @@ The switch width per unit is 2.7 um. An earlier layout of this cell with 2.03 um
 Off-state bias
 --------------
 
-The off switch nodes sit at VMID, half of VDD, for two reasons. A higher bias shrinks the junction capacitance of the off switches. But the node swings with the tank, and with the gate at 0 V a node held at VDD would reach about 1.73 V at ff at the band top, past the 1.65 V rating that the project cites for the 1.2 V devices. At half of VDD it stays well inside the rating and above 0 V.
+The off switch nodes sit at VMID, half of VDD, for two reasons. A higher bias shrinks the junction capacitance of the off switches. But the node swings with the tank. With the gate at 0 V, a node held at VDD reached about 1.73 V at ff in a study outside the repository (High-band LC VCO and divide-by-2 on SG13G2, section Kvco), past the 1.65 V of the SG13G2 Process Specification, section 2.1. Half of VDD keeps the same swing well inside the rating and above 0 V.
 
 We measured what the bias frees by forcing VMID from a voltage source in a copy of the extracted netlist, with the capmono deck at tt. Code 255 does not move, since every switch node of an on bit sits at 0 V.
 
