@@ -54,15 +54,16 @@ Magic extracts 46 MOS instances, under the 50 that the CI budget allows the cell
 Placement
 ---------
 
-Each half is 27 rows of 16 unit sites and an outer column of dummies, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies. Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows. Along a row the units start at the inner end. Bits 5 to 7 fill whole rows and share the centroid along the rows too, but the bits that fill only part of a row (bits 0 to 4 and the padding) have theirs nearer the inner end.
+Each half is 27 rows of 16 unit sites and an outer column of dummies, the right half a mirror image of the left about the tank axis. The rows from the centre outward are bit 0 (one unit, in the centre row), bit 7 (four rows on each side of the centre), bit 6 (two), bit 5 (one), bit 4 (eight units), bit 3 (four), bit 2 (two), bit 1 (one), padding (one unit) and dummies.
 
-* A linear gradient of g per um along the rows moves a bit of n units whose centroid lies d um off the centre by n g d units. Bit 4 has the largest product, 8 units at 13.8 um.
-* An earlier layout of this cell centred the partial rows, with their bottom plates reaching the inner end through the empty sites. Those plates ran under the top plate and beside the neighbouring rows, and the bank lost its monotonicity, -1.8 LSB between codes 95 and 96 at tt. We keep the units at the inner end.
+* Every bit's rows are mirrored about the centre row, so each bit's centroid lies on the array's centre line across the rows.
+* A row that a bit fills only in part holds its units in the middle of the row. Where they cannot sit on the middle (one unit of bit 1 or of the padding), the row above the centre takes the sites half a site inward and the row below half a site outward, so the two rows share the middle. Bit 0 sits on the middle of the centre row. Each bit's centroid is then the array's centre in both directions.
+* The top plate covers the units and the dummies only. An earlier layout of this cell with one top plate over the whole half lost its monotonicity once the partial rows were centred, -1.8 LSB between codes 95 and 96 at tt, because that plate lay over the bottom plates' leads through the empty sites and added to the small bits.
 
 Wiring
 ------
 
-* A Metal5 bottom plate runs along each row and reaches a Metal4 trunk of its bit, between the array and the centre column. Bit 7's trunk lies next to the column, so its current has the shortest path.
+* A Metal5 bottom plate runs under each row's units and on through the empty sites to a Metal4 trunk of its bit, between the array and the centre column. Bit 7's trunk lies next to the column, so its current has the shortest path.
 * A Metal3 plate joins each trunk to its switch.
 * The centre column holds one slice for each bit, with the switch, the two bias resistors and the inverter. The switch lies across the axis with its fingers horizontal. Drain strips run on Metal2 to the left bar and source strips on Metal3 to the right bar, with vias every 2 um and 4 um. Drains and sources on different metals, with sparse vias, keep the capacitance between them low, since it adds to the off state.
 * CAP[k] enters on Metal4 at the bottom edge and rises to its slice. A p+ ring closes the column.
@@ -77,16 +78,16 @@ Differential capacitance and Q at 5 GHz, from ``signoff sim signoff/hbvco.toml c
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
 Corner  Code 0 (fF)    Code 255 (fF)    Range (fF)  Sizing (fF)  Difference  LSB (fF)  Q code 0   Q code 255
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
-tt      291.1          841.0            549.9       552.4        -0.5%       2.157     118        48.7
-ss      301.3          913.2            611.9       607.6        +0.7%       2.399     121        35.7
-ff      280.4          768.5            488.1       497.2        -1.8%       1.914     115        62.7
+tt      293.6          848.4            554.7       552.4        +0.4%       2.176     119        48.4
+ss      303.9          921.3            617.4       607.6        +1.6%       2.421     122        35.5
+ff      282.9          775.1            492.3       497.2        -1.0%       1.930     115        62.3
 ======  =============  ===============  ==========  ===========  ==========  ========  =========  ===========
 
-The range and the LSB lie within 1.8% of the sizing at every corner. The smallest step of the same runs is 0.37, 0.38 and 0.36 LSB at tt, ss and ff, each between codes 254 and 255. Code 0 at tt, 291.1 fF, is the sizing's off state and padding, 285.7 and 6.4 fF, within 0.4%.
+The range and the LSB lie within 1.6% of the sizing at every corner. Code 0 at tt, 293.6 fF, is the sizing's off state and padding, 286.3 and 6.4 fF, within 0.3%. The smallest step of the same runs is 0.20, 0.23 and 0.16 LSB at tt, ss and ff, each between codes 125 and 126.
 
 Monotonicity over mismatch, from ``signoff run signoff/hbvco.toml`` (row mismatch_capbank_monotonic, 40 samples at tt):
 
-* The smallest step lies between 0.366 and 0.376 LSB in the 40 samples.
+* The smallest step lies between 0.190 and 0.209 LSB in the 40 samples.
 * One run of the deck with mismatch takes about 16 s of CPU on one thread.
 
 Unit model for the sizing
@@ -94,11 +95,11 @@ Unit model for the sizing
 
 The sizing solves the unit MIM so that its on state less its off state is one LSB. It takes three figures from the extracted bank, worked out from the tt run above.
 
-* The bank's fixed capacitance to VSS, 21.0 fF differential, is half the 42.0 fF of extracted capacitors between TANKP and VSS, from the top plate and the dummies' bottom plates, all on the tank node.
-* One unit's on state is (841.0 - 21.0) / 257 = 3.191 fF, over 255 units and 2 padding units. Against half of the 5.956 fF MIM, this leaves a fringe of 0.43 fF on each side, from the top plate over the bottom plate's margin.
-* One unit's off state is (291.1 - 21.0 - 2 x 3.191) / 255 = 1.034 fF. Solved for the series node, the switch node holds 2.27 fF on each side.
+* The bank's fixed capacitance to VSS, 22.1 fF differential, is half the 44.3 fF of extracted capacitors between TANKP and VSS, from the top plate and the dummies' bottom plates, all on the tank node.
+* One unit's on state is (848.4 - 22.1) / 257 = 3.215 fF, over 255 units and 2 padding units. Against half of the 6.016 fF MIM, this leaves a fringe of 0.41 fF on each side, from the top plate over the bottom plate's margin.
+* One unit's off state is (293.6 - 22.1 - 2 x 3.215) / 255 = 1.039 fF. Solved for the series node, the switch node holds 2.30 fF on each side.
 
-``design/hbvco.toml`` carries 2.27, 0.43 and 21.1 fF. With them the sizing gives a unit on/off ratio of 3.09.
+``design/hbvco.toml`` carries 2.30, 0.41 and 22.1 fF. With them the sizing gives a unit on/off ratio of 3.09.
 
 The switch width per unit is 2.7 um. An earlier layout of this cell with 2.03 um units gave a Q of 50 at code 255 at tt with 3.0 um per unit, against 45 with 2.7 um, but with 3.0 um its off state left no padding at the high parasitic estimate. The band top comes first, since a missed top fails coverage_top outright while Q costs only margin.
 
@@ -112,12 +113,12 @@ We measured what the bias frees by forcing VMID from a voltage source in a copy 
 ==========  ============  ==========
 VMID (V)    Code 0 (fF)   Q code 0
 ==========  ============  ==========
-0           302.3         127
-0.3         296.1         122
-0.6         291.1         118
-0.7         289.5         117
-0.9         286.7         114
-1.2         282.9         111
+0           304.9         128
+0.3         298.7         123
+0.6         293.6         119
+0.7         292.1         117
+0.9         289.2         115
+1.2         285.5         112
 ==========  ============  ==========
 
 Half of VDD frees 11.3 fF of code 0 against a grounded node, and VDD would free 8.1 fF more. These are small-signal figures. The swing moves the junction capacitance over each cycle, which the oscillating block shows.
@@ -127,31 +128,31 @@ Bit weights
 
 The bank is monotonic, but its bits are not exactly binary, and their weight depends on the other bits. The table gives each bit's step over 2^k LSB, once from code 0 and once from code 255 with that bit off, at tt from the run above.
 
-===  ===========  ==================
+===  ===========  ======================
 Bit  From code 0  From the other bits on
-===  ===========  ==================
-0    0.80         0.37
-1    1.00         0.46
-2    1.05         0.61
-3    1.04         0.75
-4    1.06         0.86
-5    1.07         0.91
+===  ===========  ======================
+0    1.15         0.46
+1    1.00         0.43
+2    1.06         0.57
+3    1.05         0.72
+4    1.07         0.85
+5    1.07         0.90
 6    1.07         0.96
 7    1.04         1.00
-===  ===========  ==================
+===  ===========  ======================
 
-The largest step is 7.0 LSB, 15.1 fF, between codes 127 and 128. At the band top that is about 46 MHz, against about 300 MHz of varactor range in the sizing, so it leaves the overlap of adjacent codes. The coverage bench checks that on the block.
+The largest step is 6.8 LSB, 14.7 fF, between codes 127 and 128. At the band top that is about 45 MHz, against about 300 MHz of varactor range in the sizing, so it leaves the overlap of adjacent codes. The coverage bench checks that on the block.
 
 We ran the capmono deck on copies of the extracted netlist to find the causes.
 
-* With every extracted wiring capacitor removed, bit 0 steps 1.75 fF from code 0 and from code 254 alike, and the largest step is still 8.7 fF. The fixed capacitance of each switch node (bias resistor body, a single finger's full junctions) weighs most on the small bits.
-* With only the capacitors between switch nodes of different bits on one side removed, bit 0 steps 1.01 fF from both codes. These couplings make the weights depend on the code, since a coupled node sits at the differential ground when its bit is on.
+* With every extracted wiring capacitor removed, bit 0 steps 1.78 fF from code 0 and from code 254 alike, and the largest step is still 8.7 fF. The fixed capacitance of each switch node (bias resistor body, a single finger's full junctions) weighs most on the small bits.
+* With only the capacitors between switch nodes of different bits on one side removed, bit 0 steps 1.33 fF from both codes. These couplings make the weights depend on the code, since a coupled node sits at the differential ground when its bit is on.
 
 Limits of these figures
 -----------------------
 
 * The extraction is capacitive only (parasitics "c"). The Q figures hold the devices, the bias resistors and the substrate, but no metal resistance. The switch strips and trunks lower the real Q, most at the large bits.
-* The plan expects a bank Q near 70. The extracted bank gives 49 at tt and 36 at ss at code 255.
+* The plan expects a bank Q near 70. The extracted bank gives 48 at tt and 35 at ss at code 255.
 * VMID is not decoupled. Noise on it moves the off switches' junction capacitance, which adds FM noise. The phase-noise bench has not looked at it yet.
 * The voltages across the off switches in oscillation come with the stress runs of the start-up bench on the block.
 * The padding is two unit pairs, the sizing's nearest even count at the high parasitic estimate. It is trimmed once the block is extracted.

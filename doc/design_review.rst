@@ -141,20 +141,20 @@ Found while the capbank was drawn and extracted. The figures are in the capbank 
      - Drains on Metal2 and sources on Metal3 with sparse vias, 2.7 um of switch per unit, and the unit MIM solved by the sizing from the switch node, fringe and fixed capacitance of the extracted bank.
      - Code 0 and code 255 of ``capmono`` at tt, ss and ff (capbank note). ``tests/test_sizing.py::test_capbank_against_hand_values`` and ``test_unit_against_hand_values``.
    * - C2
-     - The plan expects a 3:1 unit at a bank Q near 70. The extracted unit reaches 3.09:1, but the bank's Q at code 255 is 49 at tt and 36 at ss, without metal resistance.
+     - The plan expects a 3:1 unit at a bank Q near 70. The extracted unit reaches 3.09:1, but the bank's Q at code 255 is 48 at tt and 35 at ss, without metal resistance.
      - medium
      - None in the bank, since a wider switch adds off capacitance that the band top cannot afford. The loaded tank Q is checked on the block.
      - ``q_code255`` of ``capmono`` at three corners. The start-up and phase-noise benches on the block in build steps 6 to 8.
    * - C3
-     - The bits are not exactly binary and their weight depends on the code. Bit 0 steps 0.80 LSB from code 0 and 0.37 LSB from code 254, and the carry from 127 to 128 is 7.0 LSB. Each switch node's fixed capacitance weighs most on the small bits, and couplings between switch nodes of one side make the weights follow the code.
+     - The bits are not exactly binary and their weight depends on the code. Bit 0 steps 1.15 LSB from code 0 and 0.46 LSB from code 254, bit 1 1.00 and 0.43 LSB, and the carry from 127 to 128 is 6.8 LSB. Each switch node's fixed capacitance weighs most on the small bits, and couplings between switch nodes of one side make the weights follow the code.
      - medium
-     - None. The bank is monotonic with at least 0.36 LSB in every mismatch sample, and its largest step, about 46 MHz at the band top, stays far under the varactor range.
+     - None. The bank is monotonic with at least 0.19 LSB in every mismatch sample, and its largest step, about 45 MHz at the band top, stays far under the varactor range.
      - Row mismatch_capbank_monotonic, 40 samples. The coverage bench's overlap of adjacent codes in build step 6.
    * - C4
-     - Bits 0 to 4 and the padding fill only part of their rows, with their units at the inner end, so their centroid along the rows is not the array's. A gradient along the rows moves them against the full rows. Centring them, with their bottom plates reaching the inner end through the empty sites, made the bank non-monotonic (-1.8 LSB between codes 95 and 96 at tt).
-     - low
-     - None. The rows of every bit are mirrored about the centre row, so the centroids are common across the rows. The error along the rows is n g d units for a gradient g, largest for bit 4 (8 units at 13.8 um).
-     - ``tests/test_capbank.py::test_rows_share_one_centroid`` across the rows only. No bench simulates a gradient.
+     - With their units at the inner end of the row, bits 0 to 4 and the padding had their centroid off the array's centre along the rows, so a gradient along the rows moved them against the full rows. Centring them under a top plate that covered the whole half made the bank non-monotonic (-1.8 LSB between codes 95 and 96 at tt), since the plate lay over their bottom plates' leads through the empty sites.
+     - medium
+     - Partial rows centred, odd rows half a site apart above and below the centre, and the top plate over the units only.
+     - ``tests/test_capbank.py::test_bits_share_one_centroid`` and ``test_odd_rows_take_sites_half_a_site_apart``. Row mismatch_capbank_monotonic. No bench simulates a gradient.
 
 Listed misses
 -------------

@@ -112,6 +112,22 @@ class CapbankParams:
         outward.append(Row("dummy", -1, self.columns + 1))
         return list(reversed(outward)) + [Row("bit", 0, 1)] + outward
 
+    def sites(self, index):
+        """Sites of a row's units, counted from the inner end and centred on the row.
+
+        A row whose units can't sit on the centre takes the sites half a site inward above the centre row
+        and half a site outward below it, so that the two rows of a bit share the centre between them.
+        """
+        rows = self.rows()
+        units = rows[index].units
+        if rows[index].kind == "dummy":
+            return [float(site) for site in range(units)]
+        centre = len(rows) // 2
+        start = (self.columns - units) / 2
+        if start != int(start) and index != centre:
+            start += -0.5 if index > centre else 0.5
+        return [start + site for site in range(units)]
+
     # SWITCHES
     def switch(self, bit):
         width = 2 ** bit * self.switch_um_per_unit
@@ -238,15 +254,21 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
         high = low + row_pitch - ROW_GAP_UM
         row_y.append((low, high))
         mim_low = low + MIM_MARGIN_UM
-        for column in range(row.units):
+        sites = params.sites(index)
+        for column in sites:
             right = array_right - column * pitch
             left = right - pitch + COLUMN_GAP_UM
             _place(cell, "cmim", {"model": "cap_cmim", "w": f"{unit:g}u", "l": f"{unit:g}u"},
                    db.Trans(draw.units(left + MIM_MARGIN_UM), draw.units(mim_low)))
         if row.units == 0:
             continue
-        run_left = array_right - row.units * pitch + COLUMN_GAP_UM
-        draw.box(cell, "Metal5.drawing", run_left, low, array_right, high)
+        run_left = array_right - (sites[-1] + 1) * pitch + COLUMN_GAP_UM
+        run_right = array_right - sites[0] * pitch
+        draw.box(cell, "Metal5.drawing", run_left, low, run_right, high)
+
+        # TOP PLATE
+        # cover the units only, since a top plate over the empty sites couples to the bottom plate's lead
+        draw.box(cell, "TopMetal1.drawing", run_left, low - ROW_GAP_UM / 2, run_right, high + ROW_GAP_UM / 2)
         size = tech.rule("TV1_a")
         middle = (low + high) / 2
 
@@ -257,6 +279,7 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
             _place(cell, "cmim", {"model": "cap_cmim", "w": f"{unit:g}u", "l": f"{unit:g}u"},
                    db.Trans(draw.units(outer + MIM_MARGIN_UM), draw.units(mim_low)))
             draw.box(cell, "Metal5.drawing", outer - 0.7, low, outer + pitch - COLUMN_GAP_UM, high)
+            draw.box(cell, "TopMetal1.drawing", array_left, low - ROW_GAP_UM / 2, outer + pitch, high + ROW_GAP_UM / 2)
             draw.box(cell, "TopVia1.drawing", outer - 0.35 - size / 2, middle - size / 2, outer - 0.35 + size / 2,
                      middle + size / 2)
 
@@ -271,12 +294,9 @@ def _build_half(layout, params, slices, column_edge, pad_band, ring_x):
         bit = row.bit if row.kind == "bit" else -1
         left, right = trunk_x[bit]
         reach = min(2.0, high - low)
-        draw.box(cell, "Metal5.drawing", array_right, middle - reach / 2, right, middle + reach / 2)
+        draw.box(cell, "Metal5.drawing", run_right, middle - reach / 2, right, middle + reach / 2)
         draw.cut_array(cell, "Via4", left, middle - reach / 2, right, middle + reach / 2, 0.05, 0.05)
         spans[bit].append((middle - reach / 2, middle + reach / 2))
-
-    # TOP PLATE
-    draw.box(cell, "TopMetal1.drawing", array_left, row_y[0][0], array_right, row_y[-1][1])
 
     # PLATES TO THE SWITCH BARS
     for bit, (band_low, band_high, bar_left, bar_right) in slices.items():
@@ -558,7 +578,9 @@ def build(params, layout=None):
     cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.M90)))
 
     # PINS
-    middle_y = (half.bottom + half.top) / 2
+    # on the first full row above the centre
+    low, high = half.row_y[len(half.row_y) // 2 + 1]
+    middle_y = (low + high) / 2
     for net, sign in (("TANKP", 1), ("TANKN", -1)):
         x = sign * (half.array_left + half.array_right) / 2
         draw.label(cell, "TopMetal1", net, x, middle_y, (x - 1, middle_y - 1, x + 1, middle_y + 1))

@@ -506,7 +506,8 @@ def size(params):
     mim_area = number(params, "capbank.mim_ff_per_um2", above=0) / 1e3
     mim_edge = number(params, "capbank.mim_ff_per_um", minimum=0) / 1e3
     unit_side = mim_side_um(unit_mim, mim_area, mim_edge)
-    padding_units = 2 * round(padding["high"] / unit_on / 2)
+    # keep a unit in each padding row, so that the block's trim can go either way
+    padding_units = max(2, 2 * round(padding["high"] / unit_on / 2))
 
     steps = {end: step_mhz(f, lsb, c) for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
     varactor_mhz = {end: step_mhz(f, varactor_range, c)
@@ -704,8 +705,8 @@ def render(params, sizing):
          "the switch, the fringe of the top plate over the bottom plate's margin and the bank's fixed "
          "capacitance to VSS are taken from the extracted bank (capbank note). The MIM is solved so that "
          "the on state less the off state is one LSB. The padding is drawn as whole unit pairs tied to VSS, "
-         "the even count nearest the padding at the high parasitic estimate, until the block's extraction "
-         "gives the real parasitics.",
+         "the even count nearest the padding at the high parasitic estimate and at least two, until the "
+         "block's extraction gives the real parasitics.",
          f"One LSB step and the varactor range are converted to frequency at the tt band ends, over "
          f"{vctrl}. The overlap is the varactor range less one step."],
         _table(["Quantity (differential)", "Value"], [

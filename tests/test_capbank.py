@@ -93,17 +93,31 @@ def test_switch_width_follows_the_weight(params, bit):
 
 
 # PLACEMENT
-def test_rows_share_one_centroid(params):
+def test_bits_share_one_centroid(params):
     rows = params.rows()
     centre = len(rows) // 2
-    weight = collections.defaultdict(float)
+    across = collections.defaultdict(float)
+    along = collections.defaultdict(float)
     count = collections.defaultdict(int)
     for index, row in enumerate(rows):
+        if row.kind == "dummy":
+            continue
         key = (row.kind, row.bit)
-        weight[key] += (index - centre) * row.units
-        count[key] += row.units
+        for site in params.sites(index):
+            across[key] += index - centre
+            along[key] += site
+            count[key] += 1
+    assert len(count) == params.bits + 1
     for key in count:
-        assert weight[key] / count[key] == pytest.approx(0.0), key
+        assert across[key] / count[key] == pytest.approx(0.0), key
+        assert along[key] / count[key] == pytest.approx((params.columns - 1) / 2), key
+
+
+@pytest.mark.parametrize("index, first", [(1, 8.0), (25, 7.0)])
+def test_odd_rows_take_sites_half_a_site_apart(params, index, first):
+    # the padding rows hold one unit each, below and above the centre row
+    assert params.rows()[index].kind == "padding"
+    assert params.sites(index) == [first]
 
 
 def test_dummy_rows_close_the_array(params):

@@ -129,9 +129,9 @@ def test_bottom_corner_must_be_the_fastest(params):
 
 
 # CAPBANK
-NODE = 2.27e-15
-FRINGE = 0.43e-15
-FIXED = 21.1e-15
+NODE = 2.30e-15
+FRINGE = 0.41e-15
+FIXED = 22.1e-15
 
 
 def hand_unit(lsb):
@@ -157,9 +157,9 @@ def test_capbank_against_hand_values(nominal):
 
 
 def test_unit_against_hand_values(nominal):
-    # 2.166 fF steps with a 2.27 fF switch node: 5.98 fF of MIM, a 1.94 um square at 1.5 fF/um2 and 0.04 fF/um
-    assert close(nominal.unit_mim_ff, 5.977, 1e-3)
-    assert nominal.unit_mim_um == pytest.approx(1.94)
+    # 2.166 fF steps with a 2.30 fF switch node: 5.99 fF of MIM, a 1.95 um square at 1.5 fF/um2 and 0.04 fF/um
+    assert close(nominal.unit_mim_ff, 5.994, 1e-3)
+    assert nominal.unit_mim_um == pytest.approx(1.95)
     side = nominal.unit_mim_um
     assert abs(1.5 * side ** 2 + 0.16 * side - nominal.unit_mim_ff) < 0.05
     assert close(nominal.unit_ratio, nominal.unit_on_ff / nominal.unit_off_ff)
