@@ -35,7 +35,7 @@ Magic extracts the capbank with 46 MOS instances (30 switch fingers and 16 inver
 This landing's CI
 -----------------
 
-``bash .ci/run`` on a fresh clone of 0c27182, with an empty HOME, took 114 s of wall time, while the three timing runs above shared the machine. The signoff phases, as it printed them:
+``bash .ci/run`` on a fresh clone of d1bf021, with an empty HOME, took 111 s of wall time. The signoff phases, as it printed them:
 
 ==========  ============
 Check       Wall (s)
@@ -44,12 +44,12 @@ lock        0
 rebuilt     0
 lvs         1
 pex         1
-drc         6
-spec        92
+drc         5
+spec        91
 faults      6
 ==========  ============
 
-Install and build took 2 s. pytest took 12 s. The spec phase is the capbank's 40 mismatch samples. On 2 cores it would take about 5 minutes.
+Install and build took 2 s. pytest took 11 s. The spec phase is the capbank's 40 mismatch samples. On 2 cores it would take about 5 minutes.
 
 Estimate for the block
 ----------------------
