@@ -2,10 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import capbank, netlist, sizing, xcpair
+from tankcells import bias, capbank, netlist, sizing, xcpair
 
 DESIGN = Path("design/hbvco.toml")
 CELLS = ("xcpair", "capbank")
+NETLIST_CELLS = ("biasdac", "mirror")
 
 
 def pair_parameters(path=DESIGN):
@@ -18,6 +19,14 @@ def capbank_parameters(path=DESIGN):
     return capbank.CapbankParams.from_design(design, sizing.size(design))
 
 
+def biasdac_parameters(path=DESIGN):
+    return bias.BiasdacParams.from_design(sizing.load(path))
+
+
+def mirror_parameters(path=DESIGN):
+    return bias.MirrorParams.from_design(sizing.load(path))
+
+
 def pair_netlist(params):
     return netlist.render("xcpair.spice.j2", cell="xcpair", ports=xcpair.PORTS, devices=params.devices())
 
@@ -25,6 +34,16 @@ def pair_netlist(params):
 def capbank_netlist(params):
     return netlist.render("capbank.spice.j2", cell="capbank", ports=capbank.ports(params.bits),
                           mims=params.mims(), devices=params.transistors(), resistors=params.resistors())
+
+
+def biasdac_netlist(params):
+    return netlist.render("bias.spice.j2", cell="biasdac", ports=bias.BIASDAC_PORTS,
+                          devices=params.transistors(), resistors=params.resistors())
+
+
+def mirror_netlist(params):
+    return netlist.render("bias.spice.j2", cell="mirror", ports=bias.mirror_ports(params.bits),
+                          devices=params.transistors(), resistors=params.resistors())
 
 
 def _write(name, layout, text, gds_folder, netlist_folder):
@@ -53,13 +72,20 @@ def main(argv=None):
     try:
         pair = pair_parameters(arguments.design)
         bank = capbank_parameters(arguments.design)
+        reference = biasdac_parameters(arguments.design)
+        tail = mirror_parameters(arguments.design)
     except sizing.SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     write_pair(pair, arguments.gds, arguments.netlists)
     write_capbank(bank, arguments.gds, arguments.netlists)
+    arguments.netlists.mkdir(parents=True, exist_ok=True)
+    (arguments.netlists / "biasdac.spice").write_text(biasdac_netlist(reference))
+    (arguments.netlists / "mirror.spice").write_text(mirror_netlist(tail))
     for name in CELLS:
         print(f"wrote {arguments.gds / (name + '.gds')} and {arguments.netlists / (name + '.spice')}")
+    for name in NETLIST_CELLS:
+        print(f"wrote {arguments.netlists / (name + '.spice')}")
     return 0
 
 

@@ -21,6 +21,8 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS_K = 273.15
 GMID_COLUMNS = ("vgs", "id_per_um", "gm_per_um", "gm_over_id")
 GMID_GENERATOR = "python3 -m tankcells.gmid"
+TAIL_GENERATOR = "python3 -m tankcells.tail"
+TAIL_COLUMNS = ("corner", "code", "tail_ma")
 
 
 class SizingError(Exception):
@@ -74,9 +76,13 @@ class Sizing:
     bottom_overlap_mhz: float
 
     # BIAS AND AMPLITUDE
+    nominal_code: int
     tt_tail_ma: float
     ss_tail_ma: float
     ff_tail_ma: float
+    tail_top_ma: float
+    window_loss_ohm: float
+    window_tail_ma: float
     tt_loss_ohm: float
     ss_loss_ohm: float
     ff_loss_ohm: float
@@ -201,7 +207,7 @@ def load(path):
         raise SizingError(f"parameter file {path} is not valid TOML: {error}") from error
 
     # resolve relative file names against the parameter file
-    for section, key in (("kit", "cap_corner_lib"), ("pair", "gmid_table")):
+    for section, key in (("kit", "cap_corner_lib"), ("pair", "gmid_table"), ("bias", "tail_table")):
         value = params.get(section, {}).get(key)
         if isinstance(value, str) and value and not value.startswith("$") and not Path(value).is_absolute():
             params[section][key] = str(path.resolve().parent / value)
@@ -274,6 +280,40 @@ def read_gmid_table(path):
     if not np.all(np.isfinite(table)) or not np.all(np.diff(table[:, 0]) > 0):
         raise SizingError(f"gm/Id table {path} needs finite values and a rising vgs column")
     return conditions, table
+
+
+def read_tail_table(path, codes):
+    """Tail current in A for each corner and code, from the table that the bias bench generates."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"cannot read tail table {path}: {error.strerror}, run {TAIL_GENERATOR}") from error
+    if len(lines) < 2 or not lines[0].startswith("#") or TAIL_GENERATOR not in lines[0]:
+        raise SizingError(f"tail table {path} does not start with the line naming {TAIL_GENERATOR}")
+    rows = list(csv.reader(lines[1:]))
+    if tuple(rows[0]) != TAIL_COLUMNS:
+        raise SizingError(f"tail table {path} must have the columns {', '.join(TAIL_COLUMNS)}")
+
+    table = {}
+    for number, row in enumerate(rows[1:], 3):
+        if len(row) != len(TAIL_COLUMNS):
+            raise SizingError(f"tail table {path} line {number} has {len(row)} values")
+        corner, code, value = row
+        try:
+            code, value = int(code), float(value)
+        except ValueError:
+            raise SizingError(f"tail table {path} line {number} is unparsable: {','.join(row)}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"tail table {path} line {number} has a tail of {value:g} mA")
+        if (corner, code) in table:
+            raise SizingError(f"tail table {path} line {number} repeats {corner} code {code}")
+        table[(corner, code)] = value / 1e3
+    for corner in CORNERS:
+        for code in range(codes):
+            if (corner, code) not in table:
+                raise SizingError(f"tail table {path} has no {corner} code {code}, run {TAIL_GENERATOR}")
+    return table
 
 
 def _check_gmid_conditions(path, conditions, expected):
@@ -519,10 +559,14 @@ def size(params):
                               f"varactor's {varactor_mhz[end]:.2f} MHz, so adjacent codes leave a gap")
 
     # BIAS, LOSS AND AMPLITUDE
-    tail_tt = number(params, "bias.tail_ma_tt", above=0) / 1e3
-    tail_factor = _per_corner(params, "bias.tail_factor", above=0)
+    bias_bits = integer(params, "bias.bits", minimum=1)
+    nominal = integer(params, "bias.nominal_code", minimum=0)
+    if nominal > 2 ** bias_bits - 1:
+        raise SizingError(f"parameter bias.nominal_code is {nominal}, {bias_bits} bits reach {2 ** bias_bits - 1}")
+    tail_table = read_tail_table(file_path(params, "bias.tail_table"), 2 ** bias_bits)
     loaded_q = _per_corner(params, "tank.loaded_q", above=0)
-    tail = {c: tail_tt * tail_factor[c] for c in CORNERS}
+    tail = {c: tail_table[(c, nominal)] for c in CORNERS}
+    tail_top = max(tail_table[(c, 2 ** bias_bits - 1)] for c in CORNERS)
     loss = {c: parallel_loss_ohm(loaded_q[c], q_freq, total_h) for c in CORNERS}
     amplitude = {c: differential_amplitude_v(tail[c], loss[c]) for c in CORNERS}
     efficiency = {c: check_efficiency(c, amplitude[c], loss[c], tail[c], corners[c]["vdd"]) for c in CORNERS}
@@ -535,8 +579,13 @@ def size(params):
     units = integer(params, "pair.units_per_device", minimum=1)
     gmid_path = file_path(params, "pair.gmid_table")
 
-    gm = startup_margin * 2 / loss[pair_corner]
-    drain = tail[pair_corner] / 2
+    # start-up margin at the band bottom, where the loss is lowest, and at the least tail that gives the
+    # divider its drive there: (2/pi) I R differential is twice div_drive_v
+    div_drive = number(params, "divider.div_drive_v", above=0)
+    window_loss = parallel_loss_ohm(loaded_q[pair_corner], f_bottom_limit * 1e6, total_h)
+    window_tail = math.pi * div_drive / window_loss
+    gm = startup_margin * 2 / window_loss
+    drain = window_tail / 2
     gm_over_id = gm / drain
     conditions, table = read_gmid_table(gmid_path)
     _check_gmid_conditions(gmid_path, conditions, {
@@ -599,6 +648,10 @@ def size(params):
         "bottom_varactor_mhz": varactor_mhz["bottom"],
         "top_overlap_mhz": overlap["top"],
         "bottom_overlap_mhz": overlap["bottom"],
+        "nominal_code": nominal,
+        "tail_top_ma": tail_top * 1e3,
+        "window_loss_ohm": window_loss,
+        "window_tail_ma": window_tail * 1e3,
         "gm_ms": gm * 1e3,
         "drain_ma": drain * 1e3,
         "gm_over_id": gm_over_id,
@@ -731,9 +784,10 @@ def render(params, sizing):
 
     bias = _section(
         "Bias and amplitude",
-        [f"The NMOS-only pair switches the whole tail current, so the differential amplitude is (2/pi) I R. "
-         f"R is the loaded parallel loss Q 2 pi f L at {q_freq:g} GHz. The efficiency is the tank power "
-         f"V0^2/(2R) over the DC power I VDD, and the sizing refuses any corner above 100%."],
+        [f"The tail at BIAS {s.nominal_code} comes from the bias bench at each corner, in the table that "
+         f"{TAIL_GENERATOR} writes. The NMOS-only pair switches the whole tail current, so the differential "
+         f"amplitude is (2/pi) I R. R is the loaded parallel loss Q 2 pi f L at {q_freq:g} GHz. The efficiency "
+         f"is the tank power V0^2/(2R) over the DC power I VDD, and the sizing refuses any corner above 100%."],
         _table(["Corner", "Tail (mA)", "Loaded Q", "Parallel loss (ohm)", "Differential (V)", "Per side (V)",
                 "Efficiency (%)"], [
             [c, f"{getattr(s, f'{c}_tail_ma'):.2f}", f"{params['tank']['loaded_q'][c]:g}",
@@ -741,12 +795,18 @@ def render(params, sizing):
              f"{getattr(s, f'{c}_side_amplitude_v'):.3f}", f"{100 * getattr(s, f'{c}_efficiency'):.1f}"]
             for c in CORNERS
         ]),
+        _table(["Quantity", "Value"], [
+            ["largest tail, top code at any corner", f"{s.tail_top_ma:.2f} mA"],
+            [f"loss at {pair_corner} and {params['tank']['f_bottom_limit_mhz']:g} MHz", f"{s.window_loss_ohm:.0f} ohm"],
+            [f"least tail for {params['divider']['div_drive_v']:g} V per side there", f"{s.window_tail_ma:.2f} mA"],
+        ]),
     )
 
     pair = _section(
         "Pair",
-        [f"Each pair transistor carries half the tail current at {pair_corner} and needs gm = "
-         f"{params['pair']['startup_margin']:g} x 2/R there. The current density at that gm/Id comes from "
+        [f"Each pair transistor carries half the least tail that gives the divider its drive at "
+         f"{pair_corner} at the bottom limit of the band, and needs gm = {params['pair']['startup_margin']:g} x 2/R "
+         f"there, with R the loss at that frequency. The current density at that gm/Id comes from "
          f"the kit's sg13_lv_nmos at {pair_corner}, swept by {GMID_GENERATOR}. The width is rounded up to "
          f"whole fingers, with an even count in each of the {params['pair']['units_per_device']} units "
          f"of a device."],

@@ -23,7 +23,6 @@ class PairParams:
 
     @classmethod
     def from_design(cls, design, sized):
-        largest = 2 ** sizing.integer(design, "bias.bits", 1) - 1
         units = sizing.integer(design, "pair.units_per_device", 1)
         if units != PATTERN.count("A"):
             raise sizing.SizingError(f"pair.units_per_device is {units}, the {PATTERN} row holds {PATTERN.count('A')}")
@@ -32,7 +31,7 @@ class PairParams:
             l_um=sizing.number(design, "pair.l_um", above=0),
             fingers_per_unit=int(sized.pair_fingers_per_unit),
             dummy_fingers=sizing.integer(design, "pair.dummy_fingers", 1),
-            tail_ma=round(sized.ff_tail_ma * largest / sizing.integer(design, "bias.nominal_code", 1), 3),
+            tail_ma=round(sized.tail_top_ma, 3),
         )
 
     def tail_width_um(self):

@@ -150,6 +150,7 @@ def build_broken(old, new, tmp_path):
     broken = tmp_path / "hbvco.toml"
     broken.write_text(text.replace(old, new))
     (tmp_path / "gmid_lv_nmos.csv").write_text(open("design/gmid_lv_nmos.csv").read())
+    (tmp_path / "tail_ma.csv").write_text(open("design/tail_ma.csv").read())
     return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
 
 
