@@ -24,7 +24,20 @@ C_BOTTOM_TT = C_BOTTOM_FF / BOTTOM_FACTOR["ff"]
 F_TOP_TT = F_TOP_SS * math.sqrt(TOP_FACTOR["ss"])
 F_BOTTOM_TT = F_BOTTOM_FF * math.sqrt(BOTTOM_FACTOR["ff"])
 R_SS = 18 * 2 * PI * 5e9 * L_TOTAL
-TAIL_SS = 4.2e-3 * 0.74
+R_WINDOW = 18 * 2 * PI * 4600e6 * L_TOTAL
+TAIL_WINDOW = PI * 0.45 / R_WINDOW
+
+
+def tail_from_table(corner, code):
+    for line in Path("design/tail_ma.csv").read_text().splitlines()[2:]:
+        name, number, value = line.split(",")
+        if name == corner and int(number) == code:
+            return float(value) * 1e-3
+    raise AssertionError(f"no {corner} code {code} in the tail table")
+
+
+TAIL_TT = tail_from_table("tt", 4)
+TAIL_SS = tail_from_table("ss", 4)
 
 
 def close(value, expected, tolerance=1e-3):
@@ -234,14 +247,15 @@ def test_varactor_covering_the_band_refused(params):
 
 # BIAS AND AMPLITUDE
 def test_tail_loss_and_amplitude_against_hand_values(nominal):
-    assert close(nominal.ss_tail_ma, 3.108)
-    assert close(nominal.ff_tail_ma, 5.67)
+    assert close(nominal.ss_tail_ma, TAIL_SS * 1e3)
+    assert close(nominal.ff_tail_ma, tail_from_table("ff", 4) * 1e3)
+    assert close(nominal.tail_top_ma, max(tail_from_table(c, 7) for c in ("tt", "ss", "ff")) * 1e3)
     assert close(nominal.ss_loss_ohm, R_SS)
     assert close(nominal.tt_loss_ohm, 20 * 2 * PI * 5e9 * L_TOTAL)
     assert close(nominal.ss_amplitude_v, 2 / PI * TAIL_SS * R_SS)
     assert close(nominal.ss_side_amplitude_v, 1 / PI * TAIL_SS * R_SS)
-    assert close(nominal.tt_efficiency, (2 / PI * 4.2e-3 * nominal.tt_loss_ohm) ** 2
-                 / (2 * nominal.tt_loss_ohm) / (4.2e-3 * 1.2))
+    assert close(nominal.tt_efficiency, (2 / PI * TAIL_TT * nominal.tt_loss_ohm) ** 2
+                 / (2 * nominal.tt_loss_ohm) / (TAIL_TT * 1.2))
 
 
 def test_complementary_amplitude_refused(nominal):
@@ -263,7 +277,7 @@ def test_efficiency_at_the_limit(efficiency, accepted):
 @pytest.mark.parametrize("scale, accepted", [(0.998, True), (1.002, False)])
 def test_efficiency_limit_through_the_loaded_q(params, scale, accepted):
     # (2/pi)^2 I R / (2 VDD) reaches 1 at this loaded Q
-    q_limit = 2 * 1.2 / ((2 / PI) ** 2 * 4.2e-3 * 2 * PI * 5e9 * L_TOTAL)
+    q_limit = 2 * 1.2 / ((2 / PI) ** 2 * TAIL_TT * 2 * PI * 5e9 * L_TOTAL)
     params["tank"]["loaded_q"]["tt"] = q_limit * scale
     if accepted:
         assert 0.99 < sizing.size(params).tt_efficiency < 1
@@ -273,17 +287,17 @@ def test_efficiency_limit_through_the_loaded_q(params, scale, accepted):
 
 # PAIR
 def test_pair_gm_against_hand_values(nominal):
-    assert close(nominal.gm_ms, 3 * 2 / R_SS * 1e3)
-    assert close(nominal.drain_ma, 1.554)
-    assert close(nominal.gm_over_id, 3 * 2 / R_SS / (TAIL_SS / 2))
+    assert close(nominal.window_loss_ohm, R_WINDOW)
+    assert close(nominal.window_tail_ma, TAIL_WINDOW * 1e3)
+    assert close(nominal.gm_ms, 3 * 2 / R_WINDOW * 1e3)
+    assert close(nominal.drain_ma, TAIL_WINDOW / 2 * 1e3)
+    assert close(nominal.gm_over_id, 3 * 2 / R_WINDOW / (TAIL_WINDOW / 2))
 
 
-def test_pair_gm_without_leads_matches_the_plan(params):
-    params["tank"]["lead_length_um"] = 0.0
-    bare = sizing.size(params)
-    assert close(bare.gm_ms, 13.26, 0.01)
-    assert close(bare.drain_ma, 1.554, 0.01)
-    assert close(bare.gm_over_id, 8.53, 0.01)
+def test_pair_gm_matches_the_plan(nominal):
+    assert close(nominal.window_loss_ohm, 442, 0.002)
+    assert close(nominal.window_tail_ma, 3.2, 0.002)
+    assert close(nominal.gm_ms, 13.6, 0.005)
 
 
 def test_pair_width_from_the_table(params, nominal):
@@ -420,8 +434,43 @@ def test_missing_key_refused(params):
 
 
 def test_missing_corner_value_refused(params):
-    del params["bias"]["tail_factor"]["ss"]
-    refused(params, "bias.tail_factor.ss")
+    del params["tank"]["loaded_q"]["ss"]
+    refused(params, "tank.loaded_q.ss")
+
+
+# BIAS CODE AND TAIL TABLE
+@pytest.mark.parametrize("code, accepted", [(0, True), (7, True), (8, False), (9, False), (-1, False)])
+def test_nominal_code_within_the_bits(params, code, accepted):
+    params["bias"]["nominal_code"] = code
+    if accepted:
+        assert sizing.size(params).ss_tail_ma == pytest.approx(tail_from_table("ss", code) * 1e3)
+    else:
+        refused(params, "bias.nominal_code")
+
+
+def tail_case(tmp_path, edit):
+    lines = Path("design/tail_ma.csv").read_text().splitlines()
+    path = tmp_path / "tail_ma.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines[1:], "python3 -m tankcells.tail"),
+    (lambda lines: [line for line in lines if not line.startswith("ss,7,")], "no ss code 7"),
+    (lambda lines: lines[:5] + ["tt,3,3.2q"] + lines[6:], "unparsable"),
+    (lambda lines: lines[:5] + ["tt,3,-3.2"] + lines[6:], "tail of -3.2"),
+    (lambda lines: lines + [lines[-1]], "repeats ff code 7"),
+    (lambda lines: [lines[0], "corner,code,tail"] + lines[2:], "columns"),
+])
+def test_garbled_tail_table_refused(params, tmp_path, edit, words):
+    params["bias"]["tail_table"] = str(tail_case(tmp_path, edit))
+    refused(params, words)
+
+
+def test_missing_tail_table_refused(params, tmp_path):
+    params["bias"]["tail_table"] = str(tmp_path / "none.csv")
+    refused(params, "python3 -m tankcells.tail")
 
 
 @pytest.mark.parametrize("value", ["0.8", True, [0.8]])

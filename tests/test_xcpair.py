@@ -150,8 +150,9 @@ def test_rail_width_refuses_bad_input():
 
 
 def test_pair_rails_carry_the_largest_tail(params):
-    assert params.tail_ma == pytest.approx(build.sizing.size(build.sizing.load("design/hbvco.toml")).ff_tail_ma * 7 / 4,
-                                           rel=1e-3)
+    top = max(float(line.split(",")[2]) for line in open("design/tail_ma.csv").read().splitlines()[2:]
+              if line.split(",")[1] == "7")
+    assert params.tail_ma == pytest.approx(top, rel=1e-3)
     assert params.tail_width_um() >= params.tail_ma / 2.0
     assert params.rail_width_um() >= params.tail_ma / 2 / 2.0
 
@@ -159,6 +160,7 @@ def test_pair_rails_carry_the_largest_tail(params):
 def build_broken(tmp_path, old, new):
     broken = tmp_path / "hbvco.toml"
     shutil.copy("design/gmid_lv_nmos.csv", tmp_path)
+    shutil.copy("design/tail_ma.csv", tmp_path)
     broken.write_text(open("design/hbvco.toml").read().replace(old, new))
     return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
 
