@@ -8,6 +8,8 @@ XMK3 PBIAS NBIAS SK VSS sg13_lv_nmos w=7u l=0.7u ng=1
 XMK4 PBIAS NBIAS SK VSS sg13_lv_nmos w=7u l=0.7u ng=1
 XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=0.3u ng=1
 XMPM NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=0.3u ng=1
+XDL VSS VSS VSS VSS sg13_lv_nmos w=7u l=0.7u ng=1
+XDR VSS VSS VSS VSS sg13_lv_nmos w=7u l=0.7u ng=1
 XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMOP PBIAS EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

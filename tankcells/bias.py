@@ -162,8 +162,11 @@ class BiasdacParams:
             Mos("MSO", NMOS, self.inverter_n_um, SWITCH_L_UM, 1, "START", "ENB", "VSS", "VSS"),
         ]
 
+    def dummies(self):
+        return [Mos(name, NMOS, self.finger_um, self.l_um, 1, "VSS", "VSS", "VSS", "VSS") for name in ("DL", "DR")]
+
     def transistors(self):
-        return self.core() + self.enable() + self.start()
+        return self.core() + self.dummies() + self.enable() + self.start()
 
     def resistors(self):
         return [Resistor("RK", "SK", "VSS", 1, self.resistor_length_um, self.resistor_width_um)]
