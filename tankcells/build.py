@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import bias, capbank, netlist, sizing, xcpair
+from tankcells import bias, biasdac, capbank, netlist, sizing, xcpair
 
 DESIGN = Path("design/hbvco.toml")
-CELLS = ("xcpair", "capbank")
-NETLIST_CELLS = ("biasdac", "mirror")
+CELLS = ("xcpair", "capbank", "biasdac")
+NETLIST_CELLS = ("mirror",)
 
 
 def pair_parameters(path=DESIGN):
@@ -63,6 +63,11 @@ def write_capbank(params, gds_folder, netlist_folder):
     _write("capbank", layout, capbank_netlist(params), gds_folder, netlist_folder)
 
 
+def write_biasdac(params, gds_folder, netlist_folder):
+    layout, _, _ = biasdac.build(params)
+    _write("biasdac", layout, biasdac_netlist(params), gds_folder, netlist_folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tankcells.build")
     parser.add_argument("--design", type=Path, default=DESIGN)
@@ -79,8 +84,7 @@ def main(argv=None):
         return 1
     write_pair(pair, arguments.gds, arguments.netlists)
     write_capbank(bank, arguments.gds, arguments.netlists)
-    arguments.netlists.mkdir(parents=True, exist_ok=True)
-    (arguments.netlists / "biasdac.spice").write_text(biasdac_netlist(reference))
+    write_biasdac(reference, arguments.gds, arguments.netlists)
     (arguments.netlists / "mirror.spice").write_text(mirror_netlist(tail))
     for name in CELLS:
         print(f"wrote {arguments.gds / (name + '.gds')} and {arguments.netlists / (name + '.spice')}")
