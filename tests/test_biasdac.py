@@ -1,0 +1,75 @@
+import klayout.db as db
+import pytest
+
+from tankcells import biasdac, build, inventory, netlist, tech
+
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
+MOS_BUDGET = 18
+
+
+@pytest.fixture(scope="module")
+def params():
+    return build.biasdac_parameters()
+
+
+@pytest.fixture(scope="module")
+def built(params, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("biasdac")
+    build.write_biasdac(params, folder, folder)
+    tech.load_pcells()
+    layout = db.Layout()
+    layout.read(str(folder / "biasdac.gds"))
+    listed = netlist.read_devices((folder / "biasdac.spice").read_text(), "biasdac", MODELS)
+    # keep the layout alive with its cell
+    return layout, layout.cell("biasdac"), listed
+
+
+def mos_of(listed):
+    return [device for device in listed if device[1].startswith("sg13")]
+
+
+def placed_resistors(cell):
+    return [(round(netlist.spice_number(p["l"]) * 1e6 * p["NumberOfSegments"], 4),
+             round(netlist.spice_number(p["w"]) * 1e6, 4))
+            for name, p in inventory.placed_pcells(cell) if name == "rppd"]
+
+
+# DEVICE LIST
+def test_placed_transistors_equal_netlisted(built):
+    _, cell, listed = built
+    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_devices(mos_of(listed)))
+
+
+def test_placed_resistor_equals_netlisted(built):
+    _, cell, listed = built
+    netlisted = [(l_um, w_um) for _, model, w_um, l_um, _ in listed if model == "rppd"]
+    assert placed_resistors(cell) == netlisted == [(5.0, 2.0)]
+
+
+def test_missing_device_is_seen(built, params):
+    _, cell, _ = built
+    text = build.biasdac_netlist(params)
+    shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMSO "))
+    listed = netlist.read_devices(shorter, "biasdac", MODELS)
+    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_devices(mos_of(listed)))
+
+
+def test_transistors_within_the_instance_budget(params):
+    # Magic keeps one instance for each finger
+    assert sum(device.fingers for device in params.transistors()) <= MOS_BUDGET
+
+
+# MATCHED ROW
+def test_diode_sits_at_the_centroid_of_the_beta_devices(params):
+    _, _, placed = biasdac.build(params)
+    centres = [(unit.left + unit.right) / 2 for name, unit in placed.items() if name.startswith("MK")]
+    diode = placed["MR"]
+    assert len(centres) == params.beta_fingers
+    assert (diode.left + diode.right) / 2 == pytest.approx(sum(centres) / len(centres), abs=1e-3)
+
+
+def test_dummies_close_the_row(params):
+    _, _, placed = biasdac.build(params)
+    row = sorted((unit.left, unit.device) for unit in placed.values() if unit.device.l_um == params.l_um)
+    ends = (row[0][1], row[-1][1])
+    assert all(device.drain == device.gate == device.source == device.bulk == "VSS" for device in ends)
