@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup build netlists sizing test pytest signoff pair-startup clean
+.PHONY: all setup build netlists sizing tail codes test pytest signoff pair-startup clean
 
 all: setup build
 
@@ -18,6 +18,15 @@ netlists:
 
 sizing:
 	$(PYTHON) -m tankcells.sizing
+
+# tail table from the bias bench, then the sizing that reads it
+tail:
+	$(PYTHON) -m tankcells.tail
+	$(PYTHON) -m tankcells.sizing
+
+# code table of the pair from the start-up deck at every code, corner and band end, about 40 CPU minutes
+codes:
+	$(PYTHON) -m tankcells.codes
 
 test: pytest signoff
 
