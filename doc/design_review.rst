@@ -38,8 +38,8 @@ Findings of the first review
    * - 5
      - An rppd-referenced mirror rises 35% at ff and falls 26% at ss, so core_current fails at ff and the start-up margin drops at ss.
      - high
-     - Tail 4.2 mA at tt, corner factors as parameters of the sizing until the mirror exists, pair sized at ss.
-     - ``tests/test_sizing.py::test_tail_loss_and_amplitude_against_hand_values`` and the ngspice gm test of the sized pair at ss. Mirror and DAC operating points in build step 3.
+     - The tail is a mirror of a beta multiplier with an rppd source resistor, whose spreads cancel at the locked corners. The sizing reads the simulated tail of each corner and code from a generated table in place of corner factors.
+     - Rows ``bias_tail_nominal`` and ``bias_range`` of the bias bench at tt, ss and ff (bias note). ``tests/test_sizing.py::test_tail_loss_and_amplitude_against_hand_values`` and the garbled tail table tests. core_current on the block in build step 6.
    * - 6
      - A divider bench that prints only the duty cycle passes a divider that skips edges or passes the clock through.
      - high
@@ -106,8 +106,8 @@ Cases of the second reading
    * - S2
      - At ff the tank swings about 1 V each side of the centre tap, so a pair transistor sees about 2 V gate to drain every cycle, above the 1.65 V VGS rating of the 1.2 V NMOS. BIAS 7 is legal and asks for more.
      - high
-     - Shown by the stand-in start-up deck at ff, codes 4 and 7 (pair stress note). Still open. The bias spread and the pair's gate coupling are settled in build step 3, and a row of our own on the start-up bench holds the peak device voltages.
-     - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff`` at codes 4 and 7 with a 550 ohm tank, a listed miss (vgd 1.97 V and vgs 2.01 V at code 4). The row comes with the start-up bench in build step 6 and is held open until then by the locked start-up rows.
+     - Shown by the first stand-in deck at ff, codes 4 and 7 (pair stress note). With the real bias, BIAS as a calibration code and the loaded tank, the pair stays within 1.65 V at every code and locked corner (bias note, code table). The varactor gates and the off capbank switches join the stress end with the varactor.
+     - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff`` at BIAS 4 at both band ends, which passes (1.31 V at the band top). The block's device-voltage row waits on ``signoff/pending``.
    * - S3
      - Magic extracts no inductance, so the pad-to-bank leads count as zero. About 50 pH of leads uses up the top-of-band margin at ss.
      - high
@@ -156,6 +156,109 @@ Found while the capbank was drawn and extracted. The figures are in the capbank 
      - Partial rows centred, odd rows half a site apart above and below the centre, and the top plate over the units only.
      - ``tests/test_capbank.py::test_bits_share_one_centroid`` and ``test_odd_rows_take_sites_half_a_site_apart``. Row mismatch_capbank_monotonic. No bench simulates a gradient.
 
+Findings of the bias review
+---------------------------
+
+The plan's bias section was read again after the pair landed. Findings 15 to 19 come from that reading, 20 to 24 from the reading of the Kvco section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The beta multiplier holds its tail only where slow goes with hot and fast with cold. At the crossings its spreads add, so no fixed code holds the swing window everywhere.
+     - high
+     - BIAS is an amplitude calibration code, an always-on base leg and three binary legs at 0.24 of it, so BIAS 0 to 7 spans 2.67:1 in steps of 24% or less.
+     - Rows ``bias_step_largest``, ``bias_step_smallest`` and ``bias_range`` at every corner, the code table (bias note). The crossings in build step 10, held open by ``unbuilt:study:corner_crossings``.
+   * - 16
+     - The start-up margin of 3 at 442 ohm needs 13.6 mS a device, and the tail node sits well above 0.35 V in oscillation.
+     - medium
+     - The sizing takes the pair's gm at the band bottom at ss, with the least tail that gives the divider its drive there. The pair grew from 48 to 55.2 um a device. The bias bench holds the tail node at the start-up deck's means.
+     - ``tests/test_sizing.py::test_pair_gm_matches_the_plan`` and ``test_pair_gm_from_ngspice``, ``tests/test_pair_startup.py::test_tail_node_matches_the_bias_bench``. Start-up bench on the block in build step 6.
+   * - 17
+     - A capacitive divider at the pair's gates relieves the oxide but not the off device's drain-source voltage, and costs loop gain at ss.
+     - medium
+     - No divider. The code table limits the higher codes.
+     - The code table. The block's device-voltage row, held open on ``signoff/pending``.
+   * - 18
+     - With an always-on base leg, BIAS 0 no longer turns the core off.
+     - high
+     - EN turns the reference and every leg off and pulls the mirror gate to VSS. The start-up deck is timed from EN.
+     - Row ``bias_off`` at every corner, row ``bias_settle_enable``. The excess-factor case with a bench tail in build step 7.
+   * - 19
+     - The rating was never checked where the stress is largest, code 0 at VCTRL 1.0 V near the band top at ff.
+     - medium
+     - The stand-in deck runs the band top at every corner. The block's stress bench runs code 0 at both VCTRL ends.
+     - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff``. The block's row waits as ``unbuilt:row:device_voltages_block``.
+   * - 20
+     - The stand-in deck used 0.8 nH while the sizing uses 0.85 nH with the leads, 6% off in capacitance.
+     - high
+     - ``python3 -m tankcells.sizing`` writes the bondwire and the leads into ``benches/tank.spice``, and every deck with a tank includes it, with the leads as their own elements.
+     - ``tests/test_benches.py``, which holds each deck's inductance from the centre tap to each tank node to the sizing and refuses a typed inductor or a missing include.
+   * - 21
+     - A VCTRL ramp is far faster than the varactor gate bias, so it reads the wrong slope.
+     - high
+     - One short transient for each VCTRL point, from its operating point.
+     - Kvco bench in build step 6.
+   * - 22
+     - An off capbank switch whose drain is held at VDD sees about 1.73 V drain to gate at ff.
+     - high
+     - Off drains are held near VDD/2 by the capbank's bias divider.
+     - Capbank note, off-state bias. The block's device-voltage row, held open on ``signoff/pending``.
+   * - 23
+     - A varactor gate can pass the rating before the pair does, so a code table of the pair alone allows too much.
+     - high
+     - The code table is marked as the pair's alone. The varactor gates and capbank switches join it with the varactor.
+     - The code table (bias note). The block's device-voltage row, held open on ``signoff/pending``.
+   * - 24
+     - The FM noise of the bias resistors was spread over all resistors, the smallest possible sum.
+     - medium
+     - Computed per following group and shared node from the measured slopes.
+     - pnoise bench in build step 7.
+
+Cases of the bias build
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - In the kit's model a wide finger carries more current per um than a narrow one, about 25% between 28 and 7 um fingers. A mirror ratio set by width read 20:1 where the widths gave 11.8:1.
+     - high
+     - The reference diode and every tail finger have one width and length, and the ratio is a count of fingers. The binary legs are 4% narrower, a difference the model moves by well under 1%.
+     - ``tankcells/bias.py`` draws every leg from two finger widths. Row ``bias_tail_nominal``.
+   * - B2
+     - With source switches, an off leg's source floats up, and switching it on pulls charge from the mirror gate. The tail took 9.0 ns at ss to settle after BIAS 0 to 7, against 10 ns.
+     - medium
+     - Switches at the legs' drains, twice the leg's width. A leg's gate charge then changes little when it turns on.
+     - Row ``bias_settle_code``.
+   * - B3
+     - With the kick 20 ns after EN, round-off grew into an oscillation before the kick, and t90 came from the simulator.
+     - high
+     - The stand-in deck clamps the tank nodes together with an ideal switch until the kick.
+     - ``tests/test_pair_startup.py::test_the_kick_sets_the_start``, which shows a kick 100 times smaller starting about 1.8 ns later.
+   * - B4
+     - The locked corners take no parameters, so the bias bench cannot hold the tail node at each corner's own mean.
+     - medium
+     - Every bias row runs at the lowest and the highest of the three means, at each corner.
+     - ``tests/test_pair_startup.py::test_bias_rows_span_the_tail_nodes``.
+   * - B5
+     - The start-up runs that signoff will make on the block would run at 0.8 nH if a deck typed its own bondwire.
+     - medium
+     - One generated tank file.
+     - ``tests/test_benches.py``.
+
 Listed misses
 -------------
 
@@ -167,9 +270,5 @@ These tests fail today and stay in the suite as expected failures, so CI shows t
 
    * - Test
      - What fails
-   * - ``tests/test_pair_startup.py::test_gate_oxide_within_rating_at_ff``
-     - Case S2. The gate of a pair transistor sees about 2 V at ff, codes 4 and 7, against the 1.65 V rating.
-   * - ``tests/test_pair_startup.py::test_garbled_tail_current_fails``
-     - ngspice reads a tail current of ``4.2q`` as 4.2 A and the stand-in deck runs on. The deck cannot refuse a value with an unknown suffix.
    * - ``tests/test_capmono.py::test_stand_in_with_s_switches``
      - ngspice-45 gives an S switch its off resistance in .ac, at 1.2 V and at 5 V on its control, so the stand-in bank with S switches reads its fixed capacitance at every code. The working stand-in switches each bit with a B source.
