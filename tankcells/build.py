@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import bias, capbank, netlist, sizing, xcpair
+from tankcells import bias, capbank, mirror, netlist, sizing, xcpair
 
 DESIGN = Path("design/hbvco.toml")
-CELLS = ("xcpair", "capbank")
-NETLIST_CELLS = ("biasdac", "mirror")
+CELLS = ("xcpair", "capbank", "mirror")
+NETLIST_CELLS = ("biasdac",)
 
 
 def pair_parameters(path=DESIGN):
@@ -25,6 +25,11 @@ def biasdac_parameters(path=DESIGN):
 
 def mirror_parameters(path=DESIGN):
     return bias.MirrorParams.from_design(sizing.load(path))
+
+
+def mirror_layout_parameters(path=DESIGN):
+    design = sizing.load(path)
+    return mirror.MirrorLayout.from_design(design, sizing.size(design))
 
 
 def pair_netlist(params):
@@ -63,6 +68,11 @@ def write_capbank(params, gds_folder, netlist_folder):
     _write("capbank", layout, capbank_netlist(params), gds_folder, netlist_folder)
 
 
+def write_mirror(params, gds_folder, netlist_folder):
+    layout, _, _ = mirror.build(params)
+    _write("mirror", layout, mirror_netlist(params.devices), gds_folder, netlist_folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tankcells.build")
     parser.add_argument("--design", type=Path, default=DESIGN)
@@ -73,15 +83,15 @@ def main(argv=None):
         pair = pair_parameters(arguments.design)
         bank = capbank_parameters(arguments.design)
         reference = biasdac_parameters(arguments.design)
-        tail = mirror_parameters(arguments.design)
+        tail = mirror_layout_parameters(arguments.design)
     except sizing.SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     write_pair(pair, arguments.gds, arguments.netlists)
     write_capbank(bank, arguments.gds, arguments.netlists)
+    write_mirror(tail, arguments.gds, arguments.netlists)
     arguments.netlists.mkdir(parents=True, exist_ok=True)
     (arguments.netlists / "biasdac.spice").write_text(biasdac_netlist(reference))
-    (arguments.netlists / "mirror.spice").write_text(mirror_netlist(tail))
     for name in CELLS:
         print(f"wrote {arguments.gds / (name + '.gds')} and {arguments.netlists / (name + '.spice')}")
     for name in NETLIST_CELLS:
