@@ -2,11 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import bias, biasdac, capbank, netlist, sizing, xcpair
+from tankcells import bias, biasdac, capbank, mirror, netlist, sizing, xcpair
 
 DESIGN = Path("design/hbvco.toml")
-CELLS = ("xcpair", "capbank", "biasdac")
-NETLIST_CELLS = ("mirror",)
+CELLS = ("xcpair", "capbank", "biasdac", "mirror")
 
 
 def pair_parameters(path=DESIGN):
@@ -25,6 +24,11 @@ def biasdac_parameters(path=DESIGN):
 
 def mirror_parameters(path=DESIGN):
     return bias.MirrorParams.from_design(sizing.load(path))
+
+
+def mirror_layout_parameters(path=DESIGN):
+    design = sizing.load(path)
+    return mirror.MirrorLayout.from_design(design, sizing.size(design))
 
 
 def pair_netlist(params):
@@ -68,6 +72,11 @@ def write_biasdac(params, gds_folder, netlist_folder):
     _write("biasdac", layout, biasdac_netlist(params), gds_folder, netlist_folder)
 
 
+def write_mirror(params, gds_folder, netlist_folder):
+    layout, _, _ = mirror.build(params)
+    _write("mirror", layout, mirror_netlist(params.devices), gds_folder, netlist_folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tankcells.build")
     parser.add_argument("--design", type=Path, default=DESIGN)
@@ -78,18 +87,16 @@ def main(argv=None):
         pair = pair_parameters(arguments.design)
         bank = capbank_parameters(arguments.design)
         reference = biasdac_parameters(arguments.design)
-        tail = mirror_parameters(arguments.design)
+        tail = mirror_layout_parameters(arguments.design)
     except sizing.SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     write_pair(pair, arguments.gds, arguments.netlists)
     write_capbank(bank, arguments.gds, arguments.netlists)
     write_biasdac(reference, arguments.gds, arguments.netlists)
-    (arguments.netlists / "mirror.spice").write_text(mirror_netlist(tail))
+    write_mirror(tail, arguments.gds, arguments.netlists)
     for name in CELLS:
         print(f"wrote {arguments.gds / (name + '.gds')} and {arguments.netlists / (name + '.spice')}")
-    for name in NETLIST_CELLS:
-        print(f"wrote {arguments.netlists / (name + '.spice')}")
     return 0
 
 
