@@ -89,8 +89,9 @@ def test_legs_share_the_largest_tail(params):
     assert params.tail_ma == pytest.approx(sized.tail_top_ma, abs=1e-3)
     legs = [leg for leg, _, _, _ in params.devices.legs()]
     assert sum(params.leg_ma(leg) for leg in legs) == pytest.approx(params.tail_ma)
-    assert params.leg_ma("A") == pytest.approx(1.89, abs=0.01)
-    assert params.leg_ma("B2") == pytest.approx(1.81, abs=0.01)
+    # leg widths 56, 13.44, 26.88 and 53.76 um
+    assert params.leg_ma("A") == pytest.approx(params.tail_ma * 56 / 150.08)
+    assert params.leg_ma("B2") == pytest.approx(params.tail_ma * 53.76 / 150.08)
 
 
 def test_wires_carry_their_current(params):
