@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from tankcells import draw, sizing, tech
-from tankcells.devices import Mos, place_mos
+from tankcells.devices import Mos, pcell_variant, place_mos, placed_shapes
 
 # matched row, left to right, with the diode at the centroid of the beta devices
 ROW = ("DL", "MK1", "MK2", "MR", "MK3", "MK4", "DR")
@@ -42,18 +42,12 @@ class Turned:
 
 # PLACEMENT
 def _regions(cell, variant, layer, transform):
-    region = db.Region(variant.begin_shapes_rec(draw.layer_index(cell.layout(), layer))).transformed(transform)
-    return [tuple(round(v * tech.DBU, 6) for v in (b.left, b.bottom, b.right, b.top))
-            for b in (p.bbox() for p in region.merged().each())]
+    return placed_shapes(cell.layout(), variant, layer, transform)
 
 
 def _place_turned(cell, device, x, y):
     """Place the kit's PCell turned a quarter with its active area's lower left corner at (x, y)."""
-    device.check()
-    layout = cell.layout()
-    variant = layout.create_cell(device.model.split("_")[-1], tech.PCELL_LIBRARY, device.pcell_parameters())
-    if variant is None:
-        raise tech.TechError(f"{device.name}: PCell {device.model} did not build")
+    variant = pcell_variant(cell.layout(), device)
     rotation = db.Trans(db.Trans.R90)
     active = _regions(cell, variant, "Activ.drawing", rotation)[0]
     transform = db.Trans(draw.units(x - active[0]), draw.units(y - active[1])) * rotation

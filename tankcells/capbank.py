@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from tankcells import draw, sizing, tech
-from tankcells.devices import Mos
+from tankcells.devices import Mos, placed_shapes
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -192,9 +192,7 @@ def _place(cell, name, parameters, transform):
 
 
 def _shapes(cell, variant, layer, transform):
-    region = db.Region(variant.begin_shapes_rec(draw.layer_index(cell.layout(), layer))).transformed(transform)
-    return [tuple(round(v * tech.DBU, 6) for v in (b.left, b.bottom, b.right, b.top))
-            for b in (p.bbox() for p in region.merged().each())]
+    return placed_shapes(cell.layout(), variant, layer, transform)
 
 
 def _stack(cell, x, y, low, high, size=0.30):

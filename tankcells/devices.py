@@ -69,6 +69,22 @@ class Placed:
         return self.strips[1::2]
 
 
+def pcell_variant(layout, device):
+    """The kit's PCell of one transistor."""
+    device.check()
+    cell = layout.create_cell(device.model.split("_")[-1], tech.PCELL_LIBRARY, device.pcell_parameters())
+    if cell is None:
+        raise tech.TechError(f"{device.name}: PCell {device.model} did not build")
+    return cell
+
+
+def placed_shapes(layout, variant, layer, transform):
+    """Merged boxes of one layer of a placed variant, in um of the parent cell."""
+    region = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, layer))).transformed(transform)
+    return [tuple(round(v * tech.DBU, 6) for v in (b.left, b.bottom, b.right, b.top))
+            for b in (p.bbox() for p in region.merged().each())]
+
+
 def _columns(region, dbu):
     merged = region.merged()
     return tuple(sorted((round(p.bbox().left * dbu, 6), round(p.bbox().right * dbu, 6)) for p in merged.each()))
@@ -76,11 +92,8 @@ def _columns(region, dbu):
 
 def place_mos(cell, device, x, y):
     """Place the kit's PCell with its active area's lower left corner at (x, y)."""
-    device.check()
     layout = cell.layout()
-    variant = layout.create_cell(device.model.split("_")[-1], tech.PCELL_LIBRARY, device.pcell_parameters())
-    if variant is None:
-        raise tech.TechError(f"{device.name}: PCell {device.model} did not build")
+    variant = pcell_variant(layout, device)
     active = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, "Activ.drawing")))
     if active.is_empty():
         raise tech.TechError(f"{device.name}: PCell drew no active area")

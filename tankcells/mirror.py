@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from tankcells import bias, draw, tech
-from tankcells.devices import place_mos
+from tankcells.devices import pcell_variant, place_mos, placed_shapes
 
 STRIP_HALF_UM = 0.105
 PAD_UM = 0.70
@@ -88,22 +88,8 @@ class Switch:
     gate_line: tuple
 
 
-def _variant(layout, device):
-    device.check()
-    variant = layout.create_cell("nmos", tech.PCELL_LIBRARY, device.pcell_parameters())
-    if variant is None:
-        raise tech.TechError(f"{device.name}: PCell {device.model} did not build")
-    return variant
-
-
-def _shapes(layout, variant, layer, transform):
-    region = db.Region(variant.begin_shapes_rec(draw.layer_index(layout, layer))).transformed(transform)
-    return [tuple(round(v * tech.DBU, 6) for v in (b.left, b.bottom, b.right, b.top))
-            for b in (p.bbox() for p in region.merged().each())]
-
-
 def _active(layout, device):
-    return _shapes(layout, _variant(layout, device), "Activ.drawing", db.Trans())[0]
+    return placed_shapes(layout, pcell_variant(layout, device), "Activ.drawing", db.Trans())[0]
 
 
 def _switch(cell, device, y0, tail_up):
@@ -113,12 +99,12 @@ def _switch(cell, device, y0, tail_up):
     the leg's bars downward, and the other way round otherwise.
     """
     layout = cell.layout()
-    variant = _variant(layout, device)
+    variant = pcell_variant(layout, device)
     half = device.finger_um / 2
     transform = db.Trans(db.Trans.R90, draw.units(half), draw.units(y0))
     cell.insert(db.CellInstArray(variant.cell_index(), transform))
-    left, bottom, right, top = _shapes(layout, variant, "Activ.drawing", transform)[0]
-    strips = sorted(_shapes(layout, variant, "Metal1.drawing", transform), key=lambda b: b[1])
+    left, bottom, right, top = placed_shapes(layout, variant, "Activ.drawing", transform)[0]
+    strips = sorted(placed_shapes(layout, variant, "Metal1.drawing", transform), key=lambda b: b[1])
     if len(strips) != device.fingers + 1:
         raise tech.TechError(f"{device.name}: PCell drew {len(strips)} strips for {device.fingers} fingers")
 
