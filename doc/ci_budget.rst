@@ -32,6 +32,16 @@ Capbank
 
 Magic extracts the capbank with 46 MOS instances (30 switch fingers and 16 inverter devices), 514 cap_cmim, 118 shorted dummy cap_cmim and 90 rppd segments, against a budget of 50 MOS instances. Its monotonicity bench runs 256 one-point .ac analyses in one ngspice run. One run with mismatch, run three times again from a sample's run folder of ``signoff run`` while a CI run shared the machine, took 10.7 to 11.1 s of user and 5.0 to 5.8 s of system time on one thread, and 46 MB. The row's 40 samples are about 650 s of CPU, which signoff spreads over the cores.
 
+Bias cells
+----------
+
+Magic extracts 18 MOS instances from ``biasdac`` and 30 from ``mirror``, 48 together against a budget of 50. One run of the bias bench on the extracted cells (eight operating points and an 80 ns transient at 10 ps steps), run three times again from the ss run folder of ``signoff run`` at commit 40bf429 with the kit's ``.spiceinit``, took 3.7 to 4.1 s of user time on one thread and 30 MB. The six runs of the bias rows (three corners, two TAIL voltages) come to about 24 s of CPU.
+
+Stand-in start-up deck
+----------------------
+
+The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 19 + 17 devices) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2251 s of user time and 8.4 minutes of wall time on 5 jobs.
+
 This landing's CI
 -----------------
 

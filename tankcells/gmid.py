@@ -12,7 +12,7 @@ from tankcells import sizing
 
 MODEL = "sg13_lv_nmos"
 FINGERS = 4
-VDS_V = 0.6
+VDS_V = 0.7
 VGS_START_V = 0.1
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.01

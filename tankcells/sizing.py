@@ -810,7 +810,9 @@ def render(params, sizing):
          f"there, with R the loss at that frequency. The current density at that gm/Id comes from "
          f"the kit's sg13_lv_nmos at {pair_corner}, swept by {GMID_GENERATOR}. The width is rounded up to "
          f"whole fingers, with an even count in each of the {params['pair']['units_per_device']} units "
-         f"of a device."],
+         f"of a device. The swept device has its source at VSS, while the pair's source sits at the tail node, "
+         f"so the finger width leaves room for the body effect, and the sizing tests hold the drawn width's gm "
+         f"at that point."],
         _table(["Quantity (per device)", "Value"], [
             ["gm", f"{s.gm_ms:.2f} mS"],
             ["drain current", f"{s.drain_ma:.3f} mA"],

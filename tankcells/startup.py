@@ -15,7 +15,7 @@ INCLUDES = ("netlist/xcpair.spice", "netlist/biasdac.spice", "netlist/mirror.spi
 ENDS = ("top", "bottom")
 
 # the pair's own differential capacitance, from the frequency of the tt run at the band top
-PAIR_PF = 0.09
+PAIR_PF = 0.098
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 

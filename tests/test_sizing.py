@@ -349,7 +349,7 @@ def test_pair_gm_from_ngspice(nominal, design):
         "* sized pair device",
         f".lib cornerMOSlv.lib mos_{corner['process']}",
         f".temp {corner['temp']:g}",
-        "Vdrain drain 0 0.6",
+        "Vdrain drain 0 0.7",
     ]
     device = (f"Xdevice drain gate 0 0 sg13_lv_nmos w={nominal.pair_width_um:g}u "
               f"l={design['pair']['l_um']:g}u ng={nominal.pair_fingers}")
@@ -554,3 +554,29 @@ def test_padding_count_either_side_of_three_units(params, nominal, units, drawn)
     sized = sizing.size(params)
     assert sized.padding_high_parasitic_ff == pytest.approx(units * nominal.unit_on_ff)
     assert sized.padding_units == drawn
+
+
+def gm_at_the_start_up_point(nominal, design, width_um):
+    """Gate and drain at the ss supply, source at the tail node with its body effect, the sized drain current."""
+    corner = design["corners"]["ss"]
+    deck = "\n".join([
+        "* sized pair device at the start-up point",
+        f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".temp {corner['temp']:g}",
+        f"Vsupply supply 0 {corner['vdd']:g}",
+        f"Itail source 0 {nominal.drain_ma:g}m",
+        f"Xdevice supply supply source 0 sg13_lv_nmos w={width_um:g}u "
+        f"l={design['pair']['l_um']:g}u ng={nominal.pair_fingers}",
+        ".control", "set num_threads=1", "op", "let gm = @n.xdevice.nsg13_lv_nmos[gm]", "let vs = v(source)",
+        "wrdata point.txt gm vs", ".endc", ".end", ""])
+    point = gmid.read_columns(gmid.run_ngspice(deck, ["point.txt"])["point.txt"], 4, 1)[0]
+    assert 0.35 < point[3] < 0.6
+    return point[1]
+
+
+def test_pair_gm_at_the_start_up_point(nominal, design):
+    assert gm_at_the_start_up_point(nominal, design, nominal.pair_width_um) >= nominal.gm_ms * 1e-3
+
+
+def test_the_earlier_pair_falls_short_at_the_start_up_point(nominal, design):
+    assert gm_at_the_start_up_point(nominal, design, 12 * 4.6) < nominal.gm_ms * 1e-3
