@@ -277,7 +277,7 @@ vds equals vgs in this deck, since each tank node is the drain of one device and
 Start-up margin
 ---------------
 
-The sizing now takes the pair's gm at ss at the bottom limit of the band, 442 ohm, with the least tail that gives ``div_drive_v`` per side there, 3.20 mA (doc/sizing.rst). gm R/2 of 3 then needs 13.57 mS a device. A second simulation of one device at the start-up point, gate and drain at 1.14 V and the source at the tail node with its body effect, gave 13.39 mS for the 55.2 um pair that the gm/Id table first asked for, short of the margin. The pair now has 5 um fingers, 60 um a device, and gives 13.8 mS there (``tests/test_sizing.py::test_pair_gm_at_the_start_up_point``).
+The sizing now takes the pair's gm at ss at the bottom limit of the band, 442 ohm, with the least tail that gives ``div_drive_v`` per side there, 3.20 mA (sizing report). gm R/2 of 3 then needs 13.57 mS a device. A second simulation of one device at the start-up point, gate and drain at 1.14 V and the source at the tail node with its body effect, gave 13.39 mS for the 55.2 um pair that the gm/Id table first asked for, short of the margin. The pair now has 5 um fingers, 60 um a device, and gives 13.8 mS there (``tests/test_sizing.py::test_pair_gm_at_the_start_up_point``).
 
 Code table
 ----------

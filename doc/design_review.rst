@@ -178,7 +178,7 @@ The plan's bias section was read again after the pair landed. Findings 15 to 19 
    * - 16
      - The start-up margin of 3 at 442 ohm needs 13.6 mS a device, and the tail node sits well above 0.35 V in oscillation.
      - medium
-     - The sizing takes the pair's gm at the band bottom at ss, with the least tail that gives the divider its drive there. The pair grew from 48 to 55.2 um a device. The bias bench holds the tail node at the start-up deck's means.
+     - The sizing takes the pair's gm at the band bottom at ss, with the least tail that gives the divider its drive there. The pair grew from 48 to 60 um a device, wider than the gm/Id table asks, for the body effect at the tail node. The bias bench holds the tail node near the start-up deck's means.
      - ``tests/test_sizing.py::test_pair_gm_matches_the_plan`` and ``test_pair_gm_from_ngspice``, ``tests/test_pair_startup.py::test_tail_node_matches_the_bias_bench``. Start-up bench on the block in build step 6.
    * - 17
      - A capacitive divider at the pair's gates relieves the oxide but not the off device's drain-source voltage, and costs loop gain at ss.
@@ -258,6 +258,11 @@ Cases of the bias build
      - medium
      - One generated tank file.
      - ``tests/test_benches.py``.
+   * - B6
+     - The gm/Id table sweeps a device with its source at VSS, but the pair's source sits at the tail node. The 55.2 um pair that the table asked for gave 13.39 mS at the start-up point at ss, against 13.57 mS for gm R/2 of 3.
+     - medium
+     - 5 um fingers, 60 um a device, 13.8 mS at that point.
+     - ``tests/test_sizing.py::test_pair_gm_at_the_start_up_point`` and ``test_the_earlier_pair_falls_short_at_the_start_up_point``.
 
 Listed misses
 -------------

@@ -4,7 +4,7 @@ Pair device voltages at start-up
 This note records the first runs of the stand-in start-up deck, with an ideal
 tail source, a 0.8 nH tank and the 48 um pair, as the deck stood at commit
 503faae. The deck now takes its tail from ``biasdac`` and ``mirror``, its tank
-from the block parameters and a 55.2 um pair, and the bias note gives its
+from the block parameters and a 60 um pair, and the bias note gives its
 results. The figures and commands below apply to the deck at 503faae
 (``git show 503faae:benches/pair_startup.sp``), and we did not run them again.
 
