@@ -45,7 +45,7 @@ The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (
 This landing's CI
 -----------------
 
-``bash .ci/run`` on a fresh clone of d1bf021, with an empty HOME, took 111 s of wall time. The signoff phases, as it printed them:
+``bash .ci/run`` on a fresh clone of c6af1b0, with an empty HOME, took 182 s of wall time. The signoff phases, as it printed them:
 
 ==========  ============
 Check       Wall (s)
@@ -54,12 +54,12 @@ lock        0
 rebuilt     0
 lvs         1
 pex         1
-drc         5
-spec        91
-faults      6
+drc         6
+spec        94
+faults      8
 ==========  ============
 
-Install and build took 2 s. pytest took 11 s. The spec phase is the capbank's 40 mismatch samples. On 2 cores it would take about 5 minutes.
+Install and build took 2 s. pytest took 77 s, most of it the twelve start-up transients of ``tests/test_pair_startup.py``. The spec phase is the capbank's 40 mismatch samples and the six runs of the bias bench.
 
 Estimate for the block
 ----------------------
