@@ -1,4 +1,9 @@
-from tankcells.netlist import NetlistError, spice_number
+from pathlib import Path
+
+import klayout.db as db
+
+from tankcells import tech
+from tankcells.netlist import NetlistError, read_devices, spice_number
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -31,3 +36,22 @@ def placed_devices(cell):
 
 def netlisted_devices(devices):
     return [device[1:] for device in devices]
+
+
+def placed_resistors(cell):
+    """rppd PCells placed in a cell as (l_um of all segments, w_um)."""
+    return [(round(spice_number(p["l"]) * 1e6 * p["NumberOfSegments"], 4), round(spice_number(p["w"]) * 1e6, 4))
+            for name, p in placed_pcells(cell) if name == "rppd"]
+
+
+def netlisted_transistors(devices):
+    return netlisted_devices([device for device in devices if device[1] in MOS_MODELS.values()])
+
+
+def read_built(folder, name, models):
+    """A cell read back from its GDS and the devices of its netlist, the layout returned to keep the cell alive."""
+    tech.load_pcells()
+    layout = db.Layout()
+    layout.read(str(Path(folder) / f"{name}.gds"))
+    listed = read_devices((Path(folder) / f"{name}.spice").read_text(), name, models)
+    return layout, layout.cell(name), listed

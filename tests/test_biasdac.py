@@ -1,7 +1,6 @@
-import klayout.db as db
 import pytest
 
-from tankcells import biasdac, build, inventory, netlist, tech
+from tankcells import biasdac, build, inventory, netlist
 
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 MOS_BUDGET = 18
@@ -16,34 +15,19 @@ def params():
 def built(params, tmp_path_factory):
     folder = tmp_path_factory.mktemp("biasdac")
     build.write_biasdac(params, folder, folder)
-    tech.load_pcells()
-    layout = db.Layout()
-    layout.read(str(folder / "biasdac.gds"))
-    listed = netlist.read_devices((folder / "biasdac.spice").read_text(), "biasdac", MODELS)
-    # keep the layout alive with its cell
-    return layout, layout.cell("biasdac"), listed
-
-
-def mos_of(listed):
-    return [device for device in listed if device[1].startswith("sg13")]
-
-
-def placed_resistors(cell):
-    return [(round(netlist.spice_number(p["l"]) * 1e6 * p["NumberOfSegments"], 4),
-             round(netlist.spice_number(p["w"]) * 1e6, 4))
-            for name, p in inventory.placed_pcells(cell) if name == "rppd"]
+    return inventory.read_built(folder, "biasdac", MODELS)
 
 
 # DEVICE LIST
 def test_placed_transistors_equal_netlisted(built):
     _, cell, listed = built
-    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_devices(mos_of(listed)))
+    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_transistors(listed))
 
 
 def test_placed_resistor_equals_netlisted(built):
     _, cell, listed = built
     netlisted = [(l_um, w_um) for _, model, w_um, l_um, _ in listed if model == "rppd"]
-    assert placed_resistors(cell) == netlisted == [(5.0, 2.0)]
+    assert inventory.placed_resistors(cell) == netlisted == [(5.0, 2.0)]
 
 
 def test_missing_device_is_seen(built, params):
@@ -51,7 +35,7 @@ def test_missing_device_is_seen(built, params):
     text = build.biasdac_netlist(params)
     shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMSO "))
     listed = netlist.read_devices(shorter, "biasdac", MODELS)
-    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_devices(mos_of(listed)))
+    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_transistors(listed))
 
 
 def test_transistors_within_the_instance_budget(params):

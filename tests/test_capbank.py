@@ -21,22 +21,13 @@ def params():
 def built(params, tmp_path_factory):
     folder = tmp_path_factory.mktemp("capbank")
     build.write_capbank(params, folder, folder)
-    tech.load_pcells()
-    layout = db.Layout()
-    layout.read(str(folder / "capbank.gds"))
-    listed = netlist.read_devices((folder / "capbank.spice").read_text(), "capbank", MODELS)
-    # keep the layout alive with its cell
-    return layout, layout.cell("capbank"), listed
-
-
-def mos_of(listed):
-    return [device for device in listed if device[1].startswith("sg13")]
+    return inventory.read_built(folder, "capbank", MODELS)
 
 
 # DEVICE LIST
 def test_placed_transistors_equal_netlisted(built):
     _, cell, listed = built
-    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_devices(mos_of(listed)))
+    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_transistors(listed))
 
 
 def test_missing_switch_is_seen(built, params):
@@ -44,7 +35,7 @@ def test_missing_switch_is_seen(built, params):
     text = build.capbank_netlist(params)
     shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMS0 "))
     listed = netlist.read_devices(shorter, "capbank", MODELS)
-    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_devices(mos_of(listed)))
+    assert sorted(inventory.placed_devices(cell)) != sorted(inventory.netlisted_transistors(listed))
 
 
 def test_placed_mims_are_the_netlisted_ones_and_the_dummies(built, params):
@@ -61,9 +52,7 @@ def test_placed_mims_are_the_netlisted_ones_and_the_dummies(built, params):
 
 def test_placed_resistors_equal_netlisted(built, params):
     _, cell, listed = built
-    placed = [(round(netlist.spice_number(p["l"]) * 1e6 * p["NumberOfSegments"], 4),
-               round(netlist.spice_number(p["w"]) * 1e6, 4))
-              for name, p in inventory.placed_pcells(cell) if name == "rppd"]
+    placed = inventory.placed_resistors(cell)
     netlisted = [(l_um, w_um) for _, model, w_um, l_um, _ in listed if model == "rppd"]
     assert sorted(placed) == sorted(netlisted)
     assert len(netlisted) == 2 * params.bits + 2
