@@ -195,18 +195,6 @@ def _shapes(cell, variant, layer, transform):
     return placed_shapes(cell.layout(), variant, layer, transform)
 
 
-def _stack(cell, x, y, low, high, size=0.30):
-    """Via stack between two metals at one point, with pads on the metals between."""
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-    first, last = metals.index(low), metals.index(high)
-    half = size / 2 + 0.05
-    for metal in metals[first:last + 1]:
-        draw.box(cell, f"{metal}.drawing", x - half, y - half, x + half, y + half)
-    for metal in metals[first:last]:
-        draw.cut_array(cell, cuts[metal], x - half, y - half, x + half, y + half, 0.05, 0.05)
-
-
 # HALF CELL
 @dataclass
 class Half:
@@ -438,7 +426,7 @@ def _switch(cell, params, bit, y0, bar_in, bar_out):
         draw.cut_array(cell, "Cont", *poly, 0.07, 0.1)
         draw.box(cell, "Metal1.drawing", sign * (half + 0.20), bottom, sign * (half + 0.46), line_high)
     draw.box(cell, "Metal1.drawing", -reach, line_low, reach, line_high)
-    _stack(cell, _cap_x(bit, params.bits), (line_low + line_high) / 2, "Metal1", "Metal4")
+    draw.stack(cell, _cap_x(bit, params.bits), (line_low + line_high) / 2, "Metal1", "Metal4")
     return bottom, top, line_high
 
 
@@ -489,7 +477,7 @@ def _inverter(cell, params, bit, y0):
     draw.box(cell, "GatPoly.drawing", *bar)
     x_cap = _cap_x(bit, params.bits)
     draw.box(cell, "Cont.drawing", x_cap - 0.08, top + 0.32, x_cap + 0.08, top + 0.48)
-    _stack(cell, x_cap, top + 0.40, "Metal1", "Metal4")
+    draw.stack(cell, x_cap, top + 0.40, "Metal1", "Metal4")
 
     # DRAINS
     drain_n, drain_p = n_strips[-1], p_strips[0]
@@ -500,11 +488,11 @@ def _inverter(cell, params, bit, y0):
     # SOURCES AND WELL
     source_n, source_p = n_strips[0], p_strips[-1]
     draw.box(cell, "Metal1.drawing", -RAIL_X_UM - 0.2, y0 + 0.1, source_n[2], y0 + 0.4)
-    _stack(cell, -RAIL_X_UM, y0 + 0.25, "Metal1", "Metal4")
+    draw.stack(cell, -RAIL_X_UM, y0 + 0.25, "Metal1", "Metal4")
     tap_x = source_p[2] + 1.0
     _place(cell, "ntap1", {"w": "1u", "l": "1u"}, db.Trans(draw.units(tap_x), draw.units(y0)))
     draw.box(cell, "Metal1.drawing", source_p[0], y0 + 0.1, RAIL_X_UM + 0.2, y0 + 0.4)
-    _stack(cell, RAIL_X_UM, y0 + 0.25, "Metal1", "Metal4")
+    draw.stack(cell, RAIL_X_UM, y0 + 0.25, "Metal1", "Metal4")
     draw.box(cell, "NWell.drawing", source_p[0] - 1.0, y0 - 0.55, tap_x + 1.3, y0 + 1.3)
     return line
 
@@ -546,7 +534,7 @@ def build(params, layout=None):
     for pad in (vss_inner, vdd_inner):
         draw.box(cell, "Metal1.drawing", pad[0], pad[1], pad[2], mid_line + 0.3)
     draw.box(cell, "Metal1.drawing", vss_inner[0], mid_line, RAIL_X_UM + 0.2, mid_line + 0.3)
-    _stack(cell, RAIL_X_UM, mid_line + 0.15, "Metal1", "Metal4")
+    draw.stack(cell, RAIL_X_UM, mid_line + 0.15, "Metal1", "Metal4")
     draw.box(cell, "Metal1.drawing", -column_edge + ring, vss_outer[1], vss_outer[2], vss_outer[3])
     draw.cut_array(cell, "Via1", *vdd_outer, 0.05, 0.05)
     vdd_pad = (vdd_outer[0] - 0.2, vdd_outer[1] - 0.2, vdd_outer[2] + 0.2, vdd_outer[3] + 0.2)
@@ -561,7 +549,7 @@ def build(params, layout=None):
     rail_top = max(s.top for s in slices.values())
     draw.box(cell, "Metal4.drawing", -RAIL_X_UM - 0.2, ring_bottom + ring / 2, -RAIL_X_UM + 0.2, rail_top)
     draw.box(cell, "Metal4.drawing", RAIL_X_UM - 0.2, divider.bottom, RAIL_X_UM + 0.2, rail_top)
-    _stack(cell, -RAIL_X_UM, ring_bottom + ring / 2, "Metal1", "Metal4")
+    draw.stack(cell, -RAIL_X_UM, ring_bottom + ring / 2, "Metal1", "Metal4")
 
     # CAP LINES
     cap_bottom = ring_bottom - 1.5

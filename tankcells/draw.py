@@ -74,6 +74,19 @@ def cut_array(cell, cut, x1, y1, x2, y2, enclosure_x, enclosure_y):
     return len(xs) * len(ys)
 
 
+# VIA STACK
+def stack(cell, x, y, low, high, size=0.30):
+    """Via stack between two metals at one point, with pads on the metals between."""
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    first, last = metals.index(low), metals.index(high)
+    half = size / 2 + 0.05
+    for metal in metals[first:last + 1]:
+        box(cell, f"{metal}.drawing", x - half, y - half, x + half, y + half)
+    for metal in metals[first:last]:
+        cut_array(cell, cuts[metal], x - half, y - half, x + half, y + half, 0.05, 0.05)
+
+
 # GUARD RING
 def tap_ring(cell, x1, y1, x2, y2, width):
     """Closed p+ substrate ring with contacts and Metal1, outer edge at the given box."""
