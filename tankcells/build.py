@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from tankcells import bias, biasdac, capbank, mirror, netlist, sizing, xcpair
+from tankcells import bias, biasdac, capbank, mirror, netlist, sizing, varactor, xcpair
 
 DESIGN = Path("design/hbvco.toml")
-CELLS = ("xcpair", "capbank", "biasdac", "mirror")
+CELLS = ("xcpair", "capbank", "varactor", "biasdac", "mirror")
 
 
 def pair_parameters(path=DESIGN):
@@ -16,6 +16,10 @@ def pair_parameters(path=DESIGN):
 def capbank_parameters(path=DESIGN):
     design = sizing.load(path)
     return capbank.CapbankParams.from_design(design, sizing.size(design))
+
+
+def varactor_parameters(path=DESIGN):
+    return varactor.VaractorParams.from_design(sizing.load(path))
 
 
 def biasdac_parameters(path=DESIGN):
@@ -38,6 +42,11 @@ def pair_netlist(params):
 def capbank_netlist(params):
     return netlist.render("capbank.spice.j2", cell="capbank", ports=capbank.ports(params.bits),
                           mims=params.mims(), devices=params.transistors(), resistors=params.resistors())
+
+
+def varactor_netlist(params):
+    return netlist.render("capbank.spice.j2", cell="varactor", ports=params.ports(), mims=params.mims(),
+                          devices=params.transistors(), resistors=params.resistors())
 
 
 def biasdac_netlist(params):
@@ -67,6 +76,11 @@ def write_capbank(params, gds_folder, netlist_folder):
     _write("capbank", layout, capbank_netlist(params), gds_folder, netlist_folder)
 
 
+def write_varactor(params, gds_folder, netlist_folder):
+    layout, _, _ = varactor.build(params)
+    _write("varactor", layout, varactor_netlist(params), gds_folder, netlist_folder)
+
+
 def write_biasdac(params, gds_folder, netlist_folder):
     layout, _, _ = biasdac.build(params)
     _write("biasdac", layout, biasdac_netlist(params), gds_folder, netlist_folder)
@@ -86,6 +100,7 @@ def main(argv=None):
     try:
         pair = pair_parameters(arguments.design)
         bank = capbank_parameters(arguments.design)
+        tuning = varactor_parameters(arguments.design)
         reference = biasdac_parameters(arguments.design)
         tail = mirror_layout_parameters(arguments.design)
     except sizing.SizingError as error:
@@ -93,6 +108,7 @@ def main(argv=None):
         return 1
     write_pair(pair, arguments.gds, arguments.netlists)
     write_capbank(bank, arguments.gds, arguments.netlists)
+    write_varactor(tuning, arguments.gds, arguments.netlists)
     write_biasdac(reference, arguments.gds, arguments.netlists)
     write_mirror(tail, arguments.gds, arguments.netlists)
     for name in CELLS:
