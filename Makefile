@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup build netlists sizing tail codes test pytest signoff pair-startup clean
+.PHONY: all setup build netlists sizing tail codes kvco-study test pytest signoff pair-startup clean
 
 all: setup build
 
@@ -27,6 +27,13 @@ tail:
 # code table of the pair from the start-up deck at every code, corner and band end, about 40 CPU minutes
 codes:
 	$(PYTHON) -m tankcells.codes
+
+# large-signal Kvco study of the tank at every corner, then its report, the varactor table and the sizing,
+# about four CPU hours
+kvco-study: build
+	$(PYTHON) -m tankcells.kvco_study
+	$(PYTHON) -m tankcells.kvco_doc
+	$(PYTHON) -m tankcells.sizing
 
 test: pytest signoff
 

@@ -73,7 +73,7 @@ def test_missing_device_is_seen(built, params, name):
 
 
 def test_garbled_netlist_line_is_refused(params):
-    text = build.varactor_netlist(params).replace(" w=10u l=1u ng=1", " w=10u ng=1", 1)
+    text = build.varactor_netlist(params).replace(" l=1u ng=", " ng=", 1)
     with pytest.raises(netlist.NetlistError, match="l= missing"):
         netlist.read_devices(text, "varactor", MODELS)
 
@@ -213,7 +213,7 @@ def spine(params, groups):
 def test_rows_align_on_the_largest_group_in_either_order(params, field, values):
     first, second = (dataclasses.replace(params.groups[index], **{field: value})
                      for index, value in zip((0, 1), values))
-    rest = list(params.groups[2:])
+    rest = [dataclasses.replace(group, **{field: values[0]}) for group in params.groups[2:]]
     assert spine(params, [first, second, *rest]) == spine(params, [second, first, *rest])
     smaller = dataclasses.replace(second, **{field: values[0]})
     assert spine(params, [first, smaller, *rest])[0] > spine(params, [first, second, *rest])[0]

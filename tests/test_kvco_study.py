@@ -1,0 +1,209 @@
+import copy
+import math
+import re
+
+import numpy as np
+import pytest
+
+from spice_runs import figures, run_folder, start
+from tankcells import kvco, kvco_study, sizing, varactor
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.load(sizing.PARAMETERS)
+
+
+@pytest.fixture(scope="module")
+def params(design):
+    return varactor.VaractorParams.from_design(design)
+
+
+def with_switches(design, enables):
+    changed = copy.deepcopy(design)
+    changed["varactor"]["switch"] = [{"enable": enable, "park": "VDD"} for enable in enables]
+    changed["varactor"]["group"] = [group for group in changed["varactor"]["group"]
+                                    if group["bias"] in ("VCTRL", *enables)]
+    return varactor.VaractorParams.from_design(changed)
+
+
+# POINTS
+def test_boundary_codes_of_the_two_msbs(params):
+    assert kvco_study.boundary_codes(params) == [0, 63, 64, 127, 128, 191, 192, 255]
+
+
+def test_boundary_codes_of_one_msb(design):
+    assert kvco_study.boundary_codes(with_switches(design, ["CAP[7]"])) == [0, 127, 128, 255]
+
+
+def test_boundary_codes_without_switches(design):
+    assert kvco_study.boundary_codes(with_switches(design, [])) == [0, 255]
+
+
+def test_vctrl_points_in_tenths(design):
+    assert kvco_study.vctrl_points(design) == [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+
+
+def test_vctrl_range_off_the_step_is_refused(design):
+    changed = copy.deepcopy(design)
+    changed["varactor"]["vctrl_max"] = 0.95
+    with pytest.raises(kvco_study.StudyError, match="whole number"):
+        kvco_study.vctrl_points(changed)
+
+
+# GATE TIME CONSTANT
+def test_time_constant_of_group_a_by_hand(design):
+    # 12 um of rppd 0.5 um wide, a 28.3 um MIM and two 12/1 um fingers
+    resistance = 254.0 * 12 / 0.5 + 140.0
+    coupling = 1.5 * 28.3 ** 2 + 0.04 * 4 * 28.3
+    device = 12.5 * 2 * 12.0 * 1.0
+    assert resistance == pytest.approx(6236.0)
+    assert kvco_study.gate_time_constants_ns(design)["A"] == pytest.approx(
+        resistance * (coupling + device) * 1e-6, rel=1e-9)
+
+
+def test_window_opens_after_three_time_constants(design):
+    start, stop = kvco_study.window_ns(design)
+    assert start >= 3 * max(kvco_study.gate_time_constants_ns(design).values())
+    assert stop - start == kvco_study.WINDOW_NS
+
+
+def test_ramp_lasts_160_time_constants(design):
+    text, hold, ramp = kvco_study.ramp_deck(design, "tt", 0)
+    assert ramp >= 160 * max(kvco_study.gate_time_constants_ns(design).values())
+    assert f"PWL(0 0.2 {hold:g}n 0.2 {hold + ramp:g}n 1)" in text
+
+
+GROUP_STEP = """Gate bias step of varactor group A
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+Vdd vdd 0 1.2
+Vtank tank 0 1.2
+Vctrl ctrl 0 PWL(0 0.6 1n 0.6 1.001n 0.7)
+XC tank gate cap_cmim w=28.3u l=28.3u
+XM vdd gate vdd vdd sg13_lv_pmos w=24u l=1u ng=2
+XR gate ctrl 0 rppd w=0.5u l=12u
+.control
+set num_threads=1
+tran 10p 80n
+meas tran t63 when v(gate)=0.6632 rise=1
+let tau_ns = (t63 - 1.001e-9) * 1e9
+print tau_ns
+.endc
+.end
+"""
+
+
+def test_time_constant_against_a_step_of_the_gate_bias(design, tmp_path):
+    # the varactor sits at VCTRL 0.6 V, near full inversion, where the parameter's bound holds
+    folder = run_folder(tmp_path)
+    (folder / "step.sp").write_text(GROUP_STEP)
+    output, _ = start(folder, "step.sp").communicate()
+    simulated = figures(output)["tau_ns"]
+    assert simulated == pytest.approx(kvco_study.gate_time_constants_ns(design)["A"], rel=0.10)
+
+
+# DECK
+def test_deck_moves_to_the_corner(design):
+    text = kvco_study.deck(design, "ss", 255, 0.2)
+    assert ".param vdd=1.14" in text and "mos_ss" in text and "res_wcs" in text and "cap_wcs" in text
+    assert ".param code=255" in text and ".param vctrl=0.2" in text and ".param bias=4" in text
+
+
+def test_deck_measures_every_gate_against_its_well(design, params):
+    text = kvco_study.deck(design, "tt", 0, 0.6)
+    for group in params.groups:
+        for side, _ in varactor.SIDES:
+            gate = params.gate_net(group, side).lower()
+            assert f"meas tran low_{gate} min gate_well" in text
+            assert f"meas tran high_{gate} max gate_well" in text
+    assert "let gate_well = v(xvar.gbp) - v(xvar.wb)" in text
+    assert "let gate_well = v(xvar.gap) - v(supply)" in text
+
+
+@pytest.mark.parametrize("code", [-1, 256, True, 1.0])
+def test_deck_refuses_a_capbank_code_out_of_range(design, code):
+    with pytest.raises(kvco_study.StudyError, match="capbank code"):
+        kvco_study.deck(design, "tt", code, 0.6)
+
+
+def test_deck_refuses_a_bias_code_out_of_range(design):
+    with pytest.raises(kvco_study.StudyError, match="BIAS code"):
+        kvco_study.deck(design, "tt", 0, 0.6, bias=8)
+
+
+def test_deck_refuses_a_template_without_the_varactor(design):
+    text = kvco_study.DECK.read_text().replace(".include netlist/varactor.spice\n", "")
+    with pytest.raises(kvco_study.StudyError, match="varactor"):
+        kvco_study.deck(design, "tt", 0, 0.6, text=text)
+
+
+def test_deck_refuses_a_template_without_gate_measures(design):
+    text = kvco_study.DECK.read_text().replace("* GATES\n", "")
+    with pytest.raises(kvco_study.StudyError, match="GATES"):
+        kvco_study.deck(design, "tt", 0, 0.6, text=text)
+
+
+def test_stand_in_loss_gives_the_loaded_q(design):
+    capacitance, loss = kvco_study.stand_in(design, "ss")
+    assert capacitance == pytest.approx((0.585 - 0.098) * 1.04)
+    assert loss * 2 * math.pi * 5e9 * capacitance * 1e-12 == pytest.approx(18.0)
+
+
+def test_taking_out_a_missing_cell_is_refused():
+    with pytest.raises(kvco_study.StudyError):
+        kvco_study._without("Xbank a b capbank\n", "Xvar ")
+
+
+# SLOPES
+def points_of(frequencies, corner="tt", code=0):
+    return [{"corner": corner, "code": code, "vctrl": vctrl, "frequency_mhz": frequency}
+            for vctrl, frequency in frequencies]
+
+
+def test_slopes_of_each_corner_and_code():
+    points = points_of([(0.2, 5000.0), (0.3, 5020.0), (0.4, 5050.0)])
+    points += points_of([(0.4, 4430.0), (0.2, 4400.0), (0.3, 4410.0)], "ss", 255)
+    rows = kvco_study.slopes(points)
+    found = {(row["corner"], row["code"], row["v_low"]): row["kvco"] for row in rows}
+    assert found == pytest.approx({("tt", 0, 0.2): 200.0, ("tt", 0, 0.3): 300.0,
+                                   ("ss", 255, 0.2): 100.0, ("ss", 255, 0.3): 200.0})
+
+
+def test_slopes_of_a_code_with_one_point_fail():
+    with pytest.raises(kvco.KvcoError):
+        kvco_study.slopes(points_of([(0.2, 5000.0)]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_voltage_takes_the_largest_of_any_device(order):
+    values = [1.2, 1.3, 1.1][::order]
+    row = {"vgd_max_v": values[0], "vgs_max_v": values[1], "switch_max_v": values[2],
+           "gate_low_v": -1.6, "gate_high_v": 0.9}
+    assert kvco_study.worst_voltage(row) == pytest.approx(1.6)
+    row["gate_low_v"] = -0.5
+    assert kvco_study.worst_voltage(row) == pytest.approx(1.3)
+
+
+# RAMP
+def chirp(points, slope=250.0, hold_ns=5.0, ramp_ns=400.0, step_s=2e-12):
+    time = np.arange(0, (hold_ns + ramp_ns) * 1e-9, step_s)
+    vctrl = np.clip(0.2 + 0.8 * (time - hold_ns * 1e-9) / (ramp_ns * 1e-9), 0.2, 1.0)
+    frequency = 5000e6 + slope * 1e6 * (vctrl - 0.2) + 30e6 * np.sin(3 * vctrl) ** 2
+    phase = 2 * np.pi * np.cumsum(frequency) * step_s
+    return time, np.sin(phase), lambda v: 5000 + slope * (v - 0.2) + 30 * np.sin(3 * v) ** 2
+
+
+def test_ramp_frequencies_follow_the_control_voltage():
+    points = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    time, wave, truth = chirp(points)
+    found = kvco_study.ramp_frequencies(time, wave, 5.0, 400.0, points)
+    for point, frequency in found:
+        assert frequency == pytest.approx(truth(point), abs=0.3)
+
+
+def test_ramp_that_does_not_oscillate_fails():
+    time = np.linspace(0, 400e-9, 10000)
+    with pytest.raises(kvco_study.StudyError):
+        kvco_study.ramp_frequencies(time, np.full_like(time, 0.3), 5.0, 395.0, [0.2, 1.0])
