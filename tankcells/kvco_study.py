@@ -25,6 +25,7 @@ WINDOW_NS = 10.0
 SETTLE_TAUS = 3.0
 LEAST_START_NS = 20.0
 RAMP_TAUS = 160.0
+RAMP_MARGIN_V = 0.05
 EDGE_EXTRA_NS = 40.0
 RAMP_CORNER, RAMP_CODE = "tt", 0
 EDGE_CORNER, EDGE_CODE, EDGE_VCTRL = "tt", 0, 0.6
@@ -211,30 +212,35 @@ def study(design, corner_list=CORNERS, codes=None, workers=None):
 
 # RAMP
 def ramp_deck(design, corner, code, params=None):
-    """The study deck with VCTRL held at its low end until the window opens, then ramped over RAMP_TAUS."""
+    """The study deck with VCTRL held below its low end until the window opens, then ramped past its high end.
+
+    The ramp starts and ends RAMP_MARGIN_V outside the points, so that the gates lag every point alike, at
+    the rate of the points' span over RAMP_TAUS time constants.
+    """
     params = params or varactor.VaractorParams.from_design(design)
     points = vctrl_points(design)
     hold, _ = window_ns(design, params)
-    ramp = RAMP_TAUS * max(gate_time_constants_ns(design, params).values())
+    start, stop = points[0] - RAMP_MARGIN_V, points[-1] + RAMP_MARGIN_V
+    ramp = RAMP_TAUS * max(gate_time_constants_ns(design, params).values()) * (stop - start) / (points[-1] - points[0])
     text = DECK.read_text()
     line = "Vvctrl vctrl 0 {vctrl}\n"
     if text.count(line) != 1:
         raise StudyError("study deck has no single VCTRL source line to ramp")
-    text = text.replace(line, f"Vvctrl vctrl 0 PWL(0 {points[0]:g} {hold:g}n {points[0]:g} "
-                              f"{hold + ramp:g}n {points[-1]:g})\n")
-    return deck(design, corner, code, points[0], window=(hold, hold + ramp), params=params, text=text), hold, ramp
+    text = text.replace(line, f"Vvctrl vctrl 0 PWL(0 {start:g} {hold:g}n {start:g} {hold + ramp:g}n {stop:g})\n")
+    return deck(design, corner, code, start, window=(hold, hold + ramp), params=params, text=text), hold, ramp
 
 
-def ramp_frequencies(time, wave, hold_ns, ramp_ns, points, span_v=0.01):
+def ramp_frequencies(time, wave, hold_ns, ramp_ns, points, span_v=0.01, margin_v=None):
     """Frequency at each VCTRL point of a ramp, a straight-line fit to the cycles within span_v of it."""
+    margin_v = RAMP_MARGIN_V if margin_v is None else margin_v
     crossings = kvco.rising_crossings(time, wave)
-    crossings = crossings[crossings >= hold_ns * 1e-9 - 2e-9]
+    crossings = crossings[crossings >= hold_ns * 1e-9]
     if len(crossings) < 2:
         raise StudyError("the ramp does not oscillate")
     middle = (crossings[1:] + crossings[:-1]) / 2
     frequency = 1e-6 / np.diff(crossings)
-    low, high = points[0], points[-1]
-    vctrl = np.clip(low + (high - low) * (middle - hold_ns * 1e-9) / (ramp_ns * 1e-9), low, high)
+    start, stop = points[0] - margin_v, points[-1] + margin_v
+    vctrl = start + (stop - start) * (middle - hold_ns * 1e-9) / (ramp_ns * 1e-9)
     result = []
     for point in points:
         near = np.abs(vctrl - point) <= span_v
@@ -250,7 +256,7 @@ def ramp_run(design, corner, code, folder=RUNS / "ramp"):
     folder = Path(folder)
     run_one(folder, text, (hold, hold + ramp), frequency=False)
     time, wave = kvco.read_wave(folder / "wave.txt")
-    return {"corner": corner, "code": code, "hold_ns": hold, "ramp_ns": ramp,
+    return {"corner": corner, "code": code, "hold_ns": hold, "ramp_ns": ramp, "margin_v": RAMP_MARGIN_V,
             "points": ramp_frequencies(time, wave, hold, ramp, vctrl_points(design))}
 
 
@@ -465,6 +471,35 @@ def fm_sensitivity(design, points, corner="tt", target_mhz=5000.0, vctrl=0.6, nu
                                       for target in targets}}
 
 
+# BAND ENDS ON THE EXTRACTED CELLS
+EXTRACTED = ROOT / "build" / "signoff" / "hbvco" / "netlists"
+EXTRACTED_CELLS = ("xcpair", "capbank", "varactor", "biasdac", "mirror")
+
+
+def extracted_runs(design, workers=None, folder=EXTRACTED):
+    """Band ends with the netlists of signoff's last pex, and the budget point with each cell taken out."""
+    paths = {f"netlist/{cell}.spice": Path(folder) / f"{cell}.spice" for cell in EXTRACTED_CELLS}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise StudyError(f"no extracted netlist {', '.join(missing)}, run signoff run signoff/hbvco.toml "
+                         f"--only drc,lvs,pex first")
+    params = varactor.VaractorParams.from_design(design)
+    window = window_ns(design, params)
+    points = vctrl_points(design)
+    text = DECK.read_text()
+    cases = {
+        "top_ss": ("ss", 0, points[-1], text),
+        "top_ss_low_end": ("ss", 0, points[0], text),
+        "top_ss_without_varactor": ("ss", 0, points[-1], _without(text, "Xvar ")),
+        "top_ss_without_cells": ("ss", 0, points[-1], _without(text, "Xvar ", "Xbank ")),
+        "bottom_ff": ("ff", 255, points[0], text),
+        "bottom_ff_high_end": ("ff", 255, points[-1], text),
+    }
+    jobs = {name: (deck(design, corner, code, vctrl, window=window, params=params, text=body, netlists=paths),
+                   window) for name, (corner, code, vctrl, body) in cases.items()}
+    return run_all(jobs, workers, folder=RUNS / "extracted")
+
+
 # COMMAND
 def read_part(part, folder=RUNS):
     path = Path(folder) / f"{part}.json"
@@ -474,7 +509,7 @@ def read_part(part, folder=RUNS):
         raise StudyError(f"cannot read the {part} results {path}: {error}") from None
 
 
-PARTS = ("study", "ramp", "edge", "codes", "budget", "fm")
+PARTS = ("study", "ramp", "edge", "codes", "budget", "fm", "extracted")
 
 
 def main(argv=None):
@@ -498,6 +533,8 @@ def main(argv=None):
                           "small_signal": small_signal_kvco(design, EDGE_CORNER, EDGE_CODE, EDGE_TAILS_MA[-1])}
             elif part == "codes":
                 result = code_table(design, arguments.jobs)
+            elif part == "extracted":
+                result = extracted_runs(design, arguments.jobs)
             elif part == "fm":
                 result = fm_sensitivity(design, read_part("study"), workers=arguments.jobs)
             else:

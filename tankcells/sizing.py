@@ -24,6 +24,8 @@ GMID_COLUMNS = ("vgs", "id_per_um", "gm_per_um", "gm_over_id")
 GMID_GENERATOR = "python3 -m tankcells.gmid"
 TAIL_GENERATOR = "python3 -m tankcells.tail"
 TAIL_COLUMNS = ("corner", "code", "tail_ma")
+VARACTOR_GENERATOR = "python3 -m tankcells.kvco_doc"
+VARACTOR_COLUMNS = ("corner", "code0_ff", "code0_range_ff", "code255_range_ff")
 
 
 class SizingError(Exception):
@@ -112,6 +114,7 @@ class Sizing:
     tt_band_factor: float
     varactor_spread: float
     varactor_slope_ff_per_v: float
+    varactor_code0_slope_ff_per_v: float
     varactor_slope_min_ff_per_v: float
     varactor_slope_max_ff_per_v: float
     tt_code0_kvco_mhz_per_v: float
@@ -208,7 +211,8 @@ def load(path):
         raise SizingError(f"parameter file {path} is not valid TOML: {error}") from error
 
     # resolve relative file names against the parameter file
-    for section, key in (("kit", "cap_corner_lib"), ("pair", "gmid_table"), ("bias", "tail_table")):
+    for section, key in (("kit", "cap_corner_lib"), ("pair", "gmid_table"), ("bias", "tail_table"),
+                         ("varactor", "table")):
         value = params.get(section, {}).get(key)
         if isinstance(value, str) and value and not value.startswith("$") and not Path(value).is_absolute():
             params[section][key] = str(path.resolve().parent / value)
@@ -314,6 +318,39 @@ def read_tail_table(path, codes):
         for code in range(codes):
             if (corner, code) not in table:
                 raise SizingError(f"tail table {path} has no {corner} code {code}, run {TAIL_GENERATOR}")
+    return table
+
+
+def read_varactor_table(path):
+    """Large-signal capacitance at code 0 and range at codes 0 and 255 of the varactor, in F, by corner."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"cannot read varactor table {path}: {error.strerror}, run {VARACTOR_GENERATOR}") from error
+    if len(lines) < 2 or not lines[0].startswith("#") or VARACTOR_GENERATOR not in lines[0]:
+        raise SizingError(f"varactor table {path} does not start with the line naming {VARACTOR_GENERATOR}")
+    rows = list(csv.reader(lines[1:]))
+    if tuple(rows[0]) != VARACTOR_COLUMNS:
+        raise SizingError(f"varactor table {path} must have the columns {', '.join(VARACTOR_COLUMNS)}")
+
+    table = {}
+    for number, row in enumerate(rows[1:], 3):
+        if len(row) != len(VARACTOR_COLUMNS):
+            raise SizingError(f"varactor table {path} line {number} has {len(row)} values")
+        corner, *cells = row
+        try:
+            values = [float(cell) for cell in cells]
+        except ValueError:
+            raise SizingError(f"varactor table {path} line {number} is unparsable: {','.join(row)}") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise SizingError(f"varactor table {path} line {number} holds a value that is not above 0")
+        if corner in table:
+            raise SizingError(f"varactor table {path} line {number} repeats {corner}")
+        table[corner] = {name: value / 1e15 for name, value in zip(VARACTOR_COLUMNS[1:], values)}
+    for corner in CORNERS:
+        if corner not in table:
+            raise SizingError(f"varactor table {path} has no {corner}, run {VARACTOR_GENERATOR}")
     return table
 
 
@@ -518,7 +555,9 @@ def size(params):
     parasitic_high = number(params, "capbank.parasitic_ff.high", minimum=0) / 1e3
     if parasitic_low > parasitic_high:
         raise SizingError("parameter capbank.parasitic_ff.low must not exceed capbank.parasitic_ff.high")
-    varactor_range = number(params, "varactor.range_ff", minimum=0) / 1e3
+    varactor = read_varactor_table(file_path(params, "varactor.table"))
+    varactor_range = varactor["tt"]["code255_range_ff"] * 1e12
+    top_range = varactor["tt"]["code0_range_ff"] * 1e12
     varactor_min = number(params, "varactor.min_ff", minimum=0) / 1e3
     vctrl_min = number(params, "varactor.vctrl_min")
     vctrl_max = number(params, "varactor.vctrl_max")
@@ -551,8 +590,8 @@ def size(params):
     padding_units = max(2, 2 * round(padding["high"] / unit_on / 2))
 
     steps = {end: step_mhz(f, lsb, c) for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
-    varactor_mhz = {end: step_mhz(f, varactor_range, c)
-                    for end, f, c in (("top", code0["tt"], top_tt), ("bottom", code255["tt"], bottom_tt))}
+    varactor_mhz = {end: step_mhz(f, span, c) for end, f, span, c in
+                    (("top", code0["tt"], top_range, top_tt), ("bottom", code255["tt"], varactor_range, bottom_tt))}
     overlap = {end: varactor_mhz[end] - steps[end] for end in steps}
     for end, value in overlap.items():
         if value < 0:
@@ -602,7 +641,8 @@ def size(params):
     # KVCO
     kvco_min = number(params, "kvco.min_mhz_per_v", above=0)
     kvco_max = number(params, "kvco.max_mhz_per_v", above=kvco_min)
-    slope = varactor_range / (vctrl_max - vctrl_min) * 1e-12
+    slope = {c: {code: varactor[c][f"code{code}_range_ff"] / (vctrl_max - vctrl_min) for code in (0, 255)}
+             for c in CORNERS}
     code0_max = max(code0.values()) * 1e6
     code255_min = min(code255.values()) * 1e6
     band = (code0_max / code255_min) ** 3
@@ -664,7 +704,8 @@ def size(params):
         "band_factor": band,
         "tt_band_factor": (code0["tt"] / code255["tt"]) ** 3,
         "varactor_spread": (kvco_max / kvco_min) / band,
-        "varactor_slope_ff_per_v": slope * 1e15,
+        "varactor_slope_ff_per_v": slope["tt"][255] * 1e15,
+        "varactor_code0_slope_ff_per_v": slope["tt"][0] * 1e15,
         "varactor_slope_min_ff_per_v": slope_min * 1e15,
         "varactor_slope_max_ff_per_v": slope_max * 1e15,
     }
@@ -677,8 +718,8 @@ def size(params):
         values[f"{c}_amplitude_v"] = amplitude[c]
         values[f"{c}_side_amplitude_v"] = amplitude[c] / 2
         values[f"{c}_efficiency"] = efficiency[c]
-        values[f"{c}_code0_kvco_mhz_per_v"] = kvco_hz_per_v(code0[c] * 1e6, total_h, slope) / 1e6
-        values[f"{c}_code255_kvco_mhz_per_v"] = kvco_hz_per_v(code255[c] * 1e6, total_h, slope) / 1e6
+        values[f"{c}_code0_kvco_mhz_per_v"] = kvco_hz_per_v(code0[c] * 1e6, total_h, slope[c][0]) / 1e6
+        values[f"{c}_code255_kvco_mhz_per_v"] = kvco_hz_per_v(code255[c] * 1e6, total_h, slope[c][255]) / 1e6
     for c in NOISE_CORNERS:
         values[f"{c}_signal_mw"] = amplitude[c] ** 2 / (2 * loss[c]) * 1e3
         values[f"{c}_dc_mw"] = dc[c] * 1e3
@@ -751,9 +792,9 @@ def render(params, sizing):
 
     capbank = _section(
         "Capbank",
-        ["The capbank covers the tuning range less the varactor range, in binary steps of one LSB. The "
-         "always-on padding section fills what the parasitics, the capbank's off state and the smallest "
-         "varactor capacitance leave of code 0 at tt.",
+        ["The capbank covers the tuning range less the varactor's large-signal range at code 255, in binary "
+         "steps of one LSB. The always-on padding section fills what the parasitics, the capbank's off state "
+         "and the varactor's capacitance at code 0 leave of code 0 at tt.",
          "A unit is a square cap_cmim on each side with a switch between them. On, the unit gives half of "
          "one MIM. Off, each MIM is in series with its switch node, whose capacitance to ground and across "
          "the switch, the fringe of the top plate over the bottom plate's margin and the bank's fixed "
@@ -761,8 +802,8 @@ def render(params, sizing):
          "the on state less the off state is one LSB. The padding is drawn as whole unit pairs tied to VSS, "
          "the even count nearest the padding at the high parasitic estimate and at least two, until the "
          "block's extraction gives the real parasitics.",
-         f"One LSB step and the varactor range are converted to frequency at the tt band ends, over "
-         f"{vctrl}. The overlap is the varactor range less one step."],
+         f"One LSB step and the varactor range of each end's code are converted to frequency at the tt band "
+         f"ends, over {vctrl}. The overlap is the varactor range less one step."],
         _table(["Quantity (differential)", "Value"], [
             ["capbank range", f"{s.capbank_range_pf:.4f} pF"],
             ["LSB", f"{s.lsb_ff:.3f} fF"],
@@ -831,13 +872,16 @@ def render(params, sizing):
          f"over the lowest code 255 frequency of all corners. The ratio of the {params['kvco']['min_mhz_per_v']:g} to "
          f"{params['kvco']['max_mhz_per_v']:g} MHz/V window, divided by the band factor, is the spread left for "
          f"the varactor's large-signal slope, and the slope window is the dC/dV that keeps both band ends "
-         f"inside the Kvco window. The slopes below use the varactor's mean dC/dV over {vctrl} at every corner."],
+         f"inside the Kvco window. The slopes below use the varactor's large-signal range over {vctrl} at codes "
+         f"0 and 255 at each corner, from the Kvco study's table that {VARACTOR_GENERATOR} writes. The varactor "
+         f"groups that the capbank MSBs switch give the two codes their own slopes."],
         _table(["Quantity", "Value"], [
             ["band factor over the corners", f"{s.band_factor:.3f}"],
             ["band factor at tt", f"{s.tt_band_factor:.3f}"],
             ["slope spread left for the varactor", f"{s.varactor_spread:.3f}"],
             ["varactor slope window", f"{s.varactor_slope_min_ff_per_v:.1f} to {s.varactor_slope_max_ff_per_v:.1f} fF/V"],
-            ["varactor mean slope", f"{s.varactor_slope_ff_per_v:.1f} fF/V"],
+            ["varactor mean slope at code 0, tt", f"{s.varactor_code0_slope_ff_per_v:.1f} fF/V"],
+            ["varactor mean slope at code 255, tt", f"{s.varactor_slope_ff_per_v:.1f} fF/V"],
         ]),
         _table(["Corner", "Code 0 (MHz/V)", "Code 255 (MHz/V)"], [
             [c, f"{getattr(s, f'{c}_code0_kvco_mhz_per_v'):.0f}", f"{getattr(s, f'{c}_code255_kvco_mhz_per_v'):.0f}"]

@@ -140,6 +140,7 @@ def build_broken(old, new, tmp_path):
     broken.write_text(text.replace(old, new))
     (tmp_path / "gmid_lv_nmos.csv").write_text(open("design/gmid_lv_nmos.csv").read())
     (tmp_path / "tail_ma.csv").write_text(open("design/tail_ma.csv").read())
+    (tmp_path / "varactor_ls.csv").write_text(open("design/varactor_ls.csv").read())
     return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
 
 
@@ -164,10 +165,13 @@ def test_unit_at_the_kit_minimum(side_um, accepted):
             capbank.CapbankParams.from_design(design, sized)
 
 
-def test_small_switch_node_gives_a_unit_under_the_kit_minimum():
+def test_small_switch_node_gives_a_unit_under_the_kit_minimum(tmp_path):
     design = copy.deepcopy(sizing.load("design/hbvco.toml"))
     design["capbank"]["switch_node_ff"] = 0.0
-    design["varactor"]["range_ff"] = 500.0
+    lines = open("design/varactor_ls.csv").read().splitlines()
+    rows = [",".join(line.split(",")[:3] + ["500.0"]) for line in lines[2:]]
+    (tmp_path / "varactor.csv").write_text("\n".join(lines[:2] + rows) + "\n")
+    design["varactor"]["table"] = str(tmp_path / "varactor.csv")
     design["capbank"]["parasitic_ff"] = {"low": 100.0, "high": 100.0}
     sized = sizing.size(design)
     assert sized.unit_mim_um < tech.rule("Mim_a")

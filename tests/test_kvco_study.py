@@ -70,8 +70,9 @@ def test_window_opens_after_three_time_constants(design):
 
 def test_ramp_lasts_160_time_constants(design):
     text, hold, ramp = kvco_study.ramp_deck(design, "tt", 0)
-    assert ramp >= 160 * max(kvco_study.gate_time_constants_ns(design).values())
-    assert f"PWL(0 0.2 {hold:g}n 0.2 {hold + ramp:g}n 1)" in text
+    # 0.8 V of points in 160 time constants, and 0.05 V more at each end at the same rate
+    assert ramp * 0.8 / 0.9 >= 160 * max(kvco_study.gate_time_constants_ns(design).values())
+    assert f"PWL(0 0.15 {hold:g}n 0.15 {hold + ramp:g}n 1.05)" in text
 
 
 GROUP_STEP = """Gate bias step of varactor group A
@@ -187,9 +188,9 @@ def test_worst_voltage_takes_the_largest_of_any_device(order):
 
 
 # RAMP
-def chirp(points, slope=250.0, hold_ns=5.0, ramp_ns=400.0, step_s=2e-12):
+def chirp(points, slope=250.0, hold_ns=5.0, ramp_ns=450.0, step_s=2e-12):
     time = np.arange(0, (hold_ns + ramp_ns) * 1e-9, step_s)
-    vctrl = np.clip(0.2 + 0.8 * (time - hold_ns * 1e-9) / (ramp_ns * 1e-9), 0.2, 1.0)
+    vctrl = np.clip(0.15 + 0.9 * (time - hold_ns * 1e-9) / (ramp_ns * 1e-9), 0.15, 1.05)
     frequency = 5000e6 + slope * 1e6 * (vctrl - 0.2) + 30e6 * np.sin(3 * vctrl) ** 2
     phase = 2 * np.pi * np.cumsum(frequency) * step_s
     return time, np.sin(phase), lambda v: 5000 + slope * (v - 0.2) + 30 * np.sin(3 * v) ** 2
@@ -198,7 +199,7 @@ def chirp(points, slope=250.0, hold_ns=5.0, ramp_ns=400.0, step_s=2e-12):
 def test_ramp_frequencies_follow_the_control_voltage():
     points = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
     time, wave, truth = chirp(points)
-    found = kvco_study.ramp_frequencies(time, wave, 5.0, 400.0, points)
+    found = kvco_study.ramp_frequencies(time, wave, 5.0, 450.0, points)
     for point, frequency in found:
         assert frequency == pytest.approx(truth(point), abs=0.3)
 

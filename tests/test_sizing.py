@@ -36,7 +36,43 @@ def tail_from_table(corner, code):
     raise AssertionError(f"no {corner} code {code} in the tail table")
 
 
+def varactor_from_table(corner, column):
+    lines = Path("design/varactor_ls.csv").read_text().splitlines()
+    names = lines[1].split(",")
+    for line in lines[2:]:
+        cells = line.split(",")
+        if cells[0] == corner:
+            return float(cells[names.index(column)]) * 1e-15
+    raise AssertionError(f"no {corner} in the varactor table")
+
+
+def write_varactor(params, folder, rows=None, header=None):
+    """A varactor table in folder, each corner's row given as text or taken from the committed table."""
+    lines = Path("design/varactor_ls.csv").read_text().splitlines()
+    if header is not None:
+        lines[0] = header
+    committed = {line.split(",")[0]: line for line in lines[2:]}
+    body = [row if rows is None else f"{corner},{row}" for corner, row in (rows or committed).items()]
+    path = folder / "varactor_ls.csv"
+    path.write_text("\n".join(lines[:2] + body) + "\n")
+    params["varactor"]["table"] = str(path)
+    return path
+
+
+def varactor_rows(**changes):
+    """Committed rows with the code 255 and code 0 ranges of every corner changed."""
+    rows = {}
+    for corner in ("tt", "ss", "ff"):
+        low = changes.get("code0_ff", varactor_from_table(corner, "code0_ff") * 1e15)
+        top = changes.get("code0_range_ff", varactor_from_table(corner, "code0_range_ff") * 1e15)
+        bottom = changes.get("code255_range_ff", varactor_from_table(corner, "code255_range_ff") * 1e15)
+        rows[corner] = f"{low!r},{top!r},{bottom!r}"
+    return rows
+
+
 TAIL_TT = tail_from_table("tt", 4)
+RANGE_TT = varactor_from_table("tt", "code255_range_ff")
+TOP_RANGE_TT = varactor_from_table("tt", "code0_range_ff")
 TAIL_SS = tail_from_table("ss", 4)
 
 
@@ -155,7 +191,7 @@ def hand_unit(lsb):
 
 
 def test_capbank_against_hand_values(nominal):
-    capbank = C_BOTTOM_TT - C_TOP_TT - 100e-15
+    capbank = C_BOTTOM_TT - C_TOP_TT - RANGE_TT
     lsb = capbank / 255
     mim, on, off = hand_unit(lsb)
     bank_off = 255 * off + FIXED
@@ -170,9 +206,9 @@ def test_capbank_against_hand_values(nominal):
 
 
 def test_unit_against_hand_values(nominal):
-    # 2.166 fF steps with a 2.30 fF switch node: 5.99 fF of MIM, a 1.95 um square at 1.5 fF/um2 and 0.04 fF/um
-    assert close(nominal.unit_mim_ff, 5.994, 1e-3)
-    assert nominal.unit_mim_um == pytest.approx(1.95)
+    # 2.103 fF steps with a 2.30 fF switch node: 5.86 fF of MIM, a 1.92 um square at 1.5 fF/um2 and 0.04 fF/um
+    assert close(nominal.unit_mim_ff, 5.858, 1e-3)
+    assert nominal.unit_mim_um == pytest.approx(1.92)
     side = nominal.unit_mim_um
     assert abs(1.5 * side ** 2 + 0.16 * side - nominal.unit_mim_ff) < 0.05
     assert close(nominal.unit_ratio, nominal.unit_on_ff / nominal.unit_off_ff)
@@ -199,13 +235,13 @@ def test_garbled_unit_parameters_refused(params, key, value):
 
 
 def test_step_and_overlap_at_both_ends(nominal):
-    lsb = (C_BOTTOM_TT - C_TOP_TT - 100e-15) / 255
+    lsb = (C_BOTTOM_TT - C_TOP_TT - RANGE_TT) / 255
     top_step = F_TOP_TT / 2 * lsb / C_TOP_TT / 1e6
     bottom_step = F_BOTTOM_TT / 2 * lsb / C_BOTTOM_TT / 1e6
     assert close(nominal.top_step_mhz, top_step)
     assert close(nominal.bottom_step_mhz, bottom_step)
-    assert close(nominal.top_varactor_mhz, F_TOP_TT / 2 * 100e-15 / C_TOP_TT / 1e6)
-    assert close(nominal.bottom_overlap_mhz, F_BOTTOM_TT / 2 * 100e-15 / C_BOTTOM_TT / 1e6 - bottom_step)
+    assert close(nominal.top_varactor_mhz, F_TOP_TT / 2 * TOP_RANGE_TT / C_TOP_TT / 1e6)
+    assert close(nominal.bottom_overlap_mhz, F_BOTTOM_TT / 2 * RANGE_TT / C_BOTTOM_TT / 1e6 - bottom_step)
     assert nominal.top_step_mhz > nominal.bottom_step_mhz
 
 
@@ -230,9 +266,10 @@ def test_parasitic_ends_in_wrong_order(params):
 
 
 @pytest.mark.parametrize("scale, accepted", [(1.001, True), (0.999, False)])
-def test_overlap_at_zero(params, scale, accepted):
+def test_overlap_at_zero(params, scale, accepted, tmp_path):
     # overlap is zero where the varactor range equals one LSB, that is a 256th of the tuning range
-    params["varactor"]["range_ff"] = (C_BOTTOM_TT - C_TOP_TT) * 1e15 / 256 * scale
+    edge = (C_BOTTOM_TT - C_TOP_TT) * 1e15 / 256 * scale
+    write_varactor(params, tmp_path, varactor_rows(code0_range_ff=edge, code255_range_ff=edge))
     params["capbank"]["parasitic_ff"] = {"low": 300.0, "high": 300.0}
     if accepted:
         assert 0 < sizing.size(params).top_overlap_mhz < 0.01
@@ -240,9 +277,43 @@ def test_overlap_at_zero(params, scale, accepted):
         refused(params, "adjacent codes leave a gap")
 
 
-def test_varactor_covering_the_band_refused(params):
-    params["varactor"]["range_ff"] = 700.0
+def test_varactor_covering_the_band_refused(params, tmp_path):
+    write_varactor(params, tmp_path, varactor_rows(code255_range_ff=700.0))
     refused(params, "nothing to switch")
+
+
+@pytest.mark.parametrize("rows, words", [
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6"}, ["no ff"]),
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4,0.0"}, ["not above 0"]),
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4q,111.3"}, ["unparsable"]),
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3", "ff": "121.5,71.4,111.3"}, ["3 values"]),
+])
+def test_garbled_varactor_table_refused(params, tmp_path, rows, words):
+    write_varactor(params, tmp_path, rows)
+    refused(params, "varactor table", *words)
+
+
+def test_repeated_corner_in_the_varactor_table_refused(params, tmp_path):
+    path = write_varactor(params, tmp_path)
+    path.write_text(path.read_text() + "tt,116.6,72.0,116.1\n")
+    refused(params, "repeats tt")
+
+
+def test_varactor_table_without_its_generator_refused(params, tmp_path):
+    write_varactor(params, tmp_path, header="# typed in")
+    refused(params, "does not start", "tankcells.kvco_doc")
+
+
+def test_missing_varactor_table_refused(params, tmp_path):
+    params["varactor"]["table"] = str(tmp_path / "none.csv")
+    refused(params, "cannot read varactor table")
+
+
+@pytest.mark.xfail(strict=True, reason="the measured varactor at code 0 leaves no padding at the high parasitic "
+                                       "estimate (Kvco note, band ends)")
+def test_measured_varactor_at_code_0_fits_the_padding(params):
+    params["varactor"]["min_ff"] = varactor_from_table("tt", "code0_ff") * 1e15
+    assert sizing.size(params).padding_high_parasitic_ff >= 0
 
 
 # BIAS AND AMPLITUDE
@@ -383,11 +454,15 @@ def test_ngspice_missing_fails(monkeypatch):
 
 # KVCO
 def test_kvco_against_hand_values(nominal):
-    slope = 100e-15 / 0.8
+    slope = TOP_RANGE_TT / 0.8
     f = F_TOP_TT
     assert close(sizing.kvco_hz_per_v(f, L_TOTAL, slope), f / (2 * C_TOP_TT) * slope)
     assert close(nominal.tt_code0_kvco_mhz_per_v, f / (2 * C_TOP_TT) * slope / 1e6)
-    assert close(nominal.varactor_slope_ff_per_v, 125.0)
+    assert close(nominal.varactor_code0_slope_ff_per_v, TOP_RANGE_TT / 0.8 * 1e15)
+    assert close(nominal.varactor_slope_ff_per_v, RANGE_TT / 0.8 * 1e15)
+    f255 = F_BOTTOM_TT / math.sqrt(BOTTOM_FACTOR["ss"])
+    ss_slope = varactor_from_table("ss", "code255_range_ff") / 0.8
+    assert close(nominal.ss_code255_kvco_mhz_per_v, f255 / (2 * C_BOTTOM_FF * BOTTOM_FACTOR["ss"] / BOTTOM_FACTOR["ff"]) * ss_slope / 1e6)
 
     f0_max = F_TOP_TT / math.sqrt(TOP_FACTOR["ff"])
     f255_min = F_BOTTOM_TT / math.sqrt(BOTTOM_FACTOR["ss"])
@@ -396,7 +471,8 @@ def test_kvco_against_hand_values(nominal):
     assert close(nominal.tt_band_factor, (F_TOP_TT / F_BOTTOM_TT) ** 3)
     assert close(nominal.varactor_spread, 4 / band)
     assert close(nominal.varactor_slope_max_ff_per_v / nominal.varactor_slope_min_ff_per_v, 4 / band)
-    assert close(nominal.ff_code0_kvco_mhz_per_v / nominal.ss_code255_kvco_mhz_per_v, band)
+    slopes = (varactor_from_table("ff", "code0_range_ff") / varactor_from_table("ss", "code255_range_ff"))
+    assert close(nominal.ff_code0_kvco_mhz_per_v / nominal.ss_code255_kvco_mhz_per_v, band * slopes)
 
 
 # PHASE NOISE
