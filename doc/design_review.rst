@@ -24,12 +24,12 @@ Findings of the first review
      - A varactor gate on the tank swings across the C-V minimum, and its large-signal slope falls to zero near 1.0 V per side.
      - high
      - Gates AC-coupled through cap_cmim and biased from VCTRL through rppd, wells and sources at VDD.
-     - Large-signal varactor study at ss and ff in build step 3, kvco bench in build step 6.
+     - The large-signal Kvco study (Kvco note) at tt, ss and ff, which runs the drawn groups with AC-coupled gates at codes 0 and 255 and both sides of each group boundary. Its slopes stay between 100 and 400 MHz/V at every studied point. Kvco bench on the block in build step 6.
    * - 3
      - The Kvco window was budgeted on the limits, but the bench measures codes 0 and 255, which spread wider over the corners. f cubed then takes most of the 4:1 window.
      - high
      - MSB-switched varactor groups, and the sizing reports the band factor over the corners and the slope spread left for the varactor.
-     - ``tests/test_sizing.py::test_kvco_against_hand_values``. The sizing now gives a band factor of 2.79 and 1.43:1 left for the varactor (see the sizing report), tighter than the review's 1.5:1. Kvco bench in build step 6.
+     - ``tests/test_sizing.py::test_kvco_against_hand_values``. The sizing gives a band factor of 2.79 and 1.43:1 left for the varactor (see the sizing report). Two varactor groups follow at every code, and CAP[6] and CAP[7] add two more each. The Kvco study covers codes 0 and 255 and both sides of each boundary at every corner (Kvco note). Kvco bench in build step 6.
    * - 4
      - The amplitude used (4/pi) I R, which gives more tank power than DC power for an NMOS-only pair.
      - medium
@@ -203,23 +203,23 @@ The plan's bias section was read again after the pair landed. Findings 15 to 19 
    * - 21
      - A VCTRL ramp is far faster than the varactor gate bias, so it reads the wrong slope.
      - high
-     - One short transient for each VCTRL point, from its operating point.
-     - Kvco bench in build step 6.
+     - One transient for each VCTRL point, from its operating point, with a window that opens three gate time constants after the kick. The one ramp runs 160 time constants per 0.8 V.
+     - ``tests/test_kvco_study.py``: the time constant against a hand calculation and a step of group A's gate bias in ngspice (9.23 against 9.39 ns), the window and the ramp length. The ramp comparison in the Kvco note. Kvco bench in build step 6.
    * - 22
      - An off capbank switch whose drain is held at VDD sees about 1.73 V drain to gate at ff.
      - high
      - Off drains are held near VDD/2 by the capbank's bias divider.
-     - Capbank note, off-state bias. The block's device-voltage row, held open on ``signoff/pending``.
+     - Capbank note, off-state bias. The Kvco study prints the largest voltage of any capbank switch, on or off, at every point (Kvco note). The block's device-voltage row, held open on ``signoff/pending``.
    * - 23
      - A varactor gate can pass the rating before the pair does, so a code table of the pair alone allows too much.
      - high
-     - The code table is marked as the pair's alone. The varactor gates and capbank switches join it with the varactor.
-     - The code table (bias note). The block's device-voltage row, held open on ``signoff/pending``.
+     - The Kvco study prints the varactor gate-to-well voltages, the capbank switch voltages and the pair's at every point, and a second code table takes the worst of the three at the band top at both VCTRL ends.
+     - The code tables of the bias note and the Kvco note. The block's device-voltage row, held open on ``signoff/pending``.
    * - 24
      - The FM noise of the bias resistors was spread over all resistors, the smallest possible sum.
      - medium
      - Computed per following group and shared node from the measured slopes.
-     - pnoise bench in build step 7.
+     - The Kvco note gives each following group's sensitivity and WB's at the code nearest 5.0 GHz, with the gate resistors. pnoise bench in build step 7.
 
 Cases of the bias build
 -----------------------
@@ -264,6 +264,46 @@ Cases of the bias build
      - 5 um fingers, 60 um a device, 13.8 mS at that point.
      - ``tests/test_sizing.py::test_pair_gm_at_the_start_up_point`` and ``test_the_earlier_pair_falls_short_at_the_start_up_point``.
 
+Cases of the varactor build
+---------------------------
+
+Found while the varactor groups were searched, drawn and studied. The figures are in the Kvco note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A group's slope lies where its gate crosses the C-V transition, about 0.35 V under its well, and VDD moves that point by 0.12 V between ss and ff. With wells at VDD and 0.2 V under it, the 0.2 to 0.3 V step fell to 25 MHz/V at ff and code 255 while the middle reached 364 MHz/V.
+     - high
+     - Two wells 0.55 V apart, VDD and a divided well, each group split over both, and large couplings so that the swing spreads each group's slope. The top of VCTRL at ss leans on the VDD well's groups alone, since no well can sit above VDD.
+     - The Kvco study at every corner.
+   * - V2
+     - Groups A, C and E on VDD reach 1.57 V gate to well at ff at VCTRL 0.2 V, 0.08 V under the rating.
+     - medium
+     - None yet. A larger coupling widens the slope but adds to the gate swing.
+     - The Kvco study's device voltages. The block's device-voltage row, held open on ``signoff/pending``.
+   * - V3
+     - The schematic netlists hold no wiring. With the extracted cells the band top at ss falls under the specification's limit at the high parasitic estimate, and the Kvco of the extracted tank is lower than the schematic study's.
+     - high
+     - Not met. The budget and its attempts are in the Kvco note. The sizing keeps its assumed 60 fF for the varactor at code 0, since the measured figure leaves no padding at the high estimate.
+     - The extracted runs of the Kvco study. ``tests/test_sizing.py::test_measured_varactor_at_code_0_fits_the_padding``, a listed miss. coverage_top, held open on ``signoff/pending``.
+   * - V4
+     - A VCTRL ramp that starts from a hold reads the first step low, 158 against 174 MHz/V at tt and code 0, since the gates lag the ramp everywhere but at the hold.
+     - medium
+     - The ramp starts 0.05 V under the first point and ends 0.05 V over the last, at the same rate, so the lag is equal at every point.
+     - The ramp comparison of the Kvco note.
+   * - V5
+     - The divided well WB is a shared bias node of three groups, with about 16.7 kOhm of source resistance and no filter below 10 MHz.
+     - medium
+     - None yet. Its sensitivity is measured for the phase-noise step.
+     - The Kvco note's sensitivity table. pnoise bench in build step 7.
+
 Listed misses
 -------------
 
@@ -275,5 +315,7 @@ These tests fail today and stay in the suite as expected failures, so CI shows t
 
    * - Test
      - What fails
+   * - ``tests/test_sizing.py::test_measured_varactor_at_code_0_fits_the_padding``
+     - The Kvco study's large-signal varactor at code 0 and 1.0 V at tt is larger than the 60 fF that the sizing assumes, and with it the padding at the high parasitic estimate is negative, so the sizing refuses it (case V3).
    * - ``tests/test_capmono.py::test_stand_in_with_s_switches``
      - ngspice-45 gives an S switch its off resistance in .ac, at 1.2 V and at 5 V on its control, so the stand-in bank with S switches reads its fixed capacitance at every code. The working stand-in switches each bit with a B source.

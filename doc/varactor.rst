@@ -33,24 +33,24 @@ The CAP ports follow the switches of the parameter set. A set with one enable bi
 Sizes
 -----
 
-The committed sizes are provisional. Every varactor has an L of 1.0 um, and each gate resistor is 3 segments of rppd 0.5 um wide and 12 um long, about 19 kOhm at the PCell's 260 ohm per square. Coupling capacitances come from the MIM model of ``design/hbvco.toml``, area and edge terms at typ.
+The sizes come from the large-signal search recorded in the Kvco note. Every varactor has an L of 1.0 um. A gate resistor is rppd 0.5 um wide in segments of 12 um, 6.24 kOhm for one segment at typ. Coupling capacitances come from the MIM model of ``design/hbvco.toml``, area and edge terms at typ. The time constant is the gate resistor times the coupling and the varactor at full inversion, as ``tankcells/kvco_study.py`` computes it.
 
-=====  ====  ======  =====================  ==================  =============
-Group  Well  Bias    Fingers x finger (um)  Coupling side (um)  Coupling (fF)
-=====  ====  ======  =====================  ==================  =============
-A      WA    VCTRL   1 x 10                 14                  296
-B      WB    VCTRL   1 x 10                 14                  296
-C      WA    CAP[6]  1 x 6                  10                  152
-D      WB    CAP[6]  1 x 6                  10                  152
-E      WA    CAP[7]  1 x 12                 16                  387
-F      WB    CAP[7]  1 x 12                 16                  387
-=====  ====  ======  =====================  ==================  =============
+=====  ====  ======  =====================  ==================  =============  ===============  =========
+Group  Well  Bias    Fingers x finger (um)  Coupling side (um)  Coupling (fF)  Resistor (kOhm)  Tau (ns)
+=====  ====  ======  =====================  ==================  =============  ===============  =========
+A      WA    VCTRL   2 x 12                 28.3                1206           6.2              9.4
+B      WB    VCTRL   1 x 11                 19.1                550            12.3             8.5
+C      WA    CAP[6]  1 x 3.6                11.4                197            36.7             8.9
+D      WB    CAP[6]  1 x 1.75               7.6                 88             48.9             5.4
+E      WA    CAP[7]  1 x 7.3                16.2                396            18.4             9.0
+F      WB    CAP[7]  1 x 3.4                10.6                170            36.7             7.8
+=====  ====  ======  =====================  ==================  =============  ===============  =========
 
-* Well WA is VDD. Well WB is the tap of a divider of 1 segment to VDD and 5 to VSS, five sixths of VDD, which draws about 32 uA. Its decoupling cap_cmim is 20 um square, about 0.6 pF.
+* Well WA is VDD. Well WB is the tap of a divider of 5 segments to VDD and 6 to VSS, 30.6 and 36.7 kOhm, which puts it 0.55 V under VDD at 1.2 V and draws about 18 uA. Its decoupling cap_cmim is 25 um square, about 0.94 pF.
 * Transmission gates and park switches, sg13_lv_nmos and sg13_lv_pmos of 1.0/0.13 um. Both park switches park on VDD.
 * Inverters, sg13_lv_nmos and sg13_lv_pmos of 0.5/0.13 um on VDD and VSS.
 
-Magic keeps one MOS instance for each gate finger, and the cell has a budget of 24. The parameter object counts the fingers and refuses a set over the budget. Magic extracts 22 MOS instances (12 varactors and 10 switch and inverter devices), 13 cap_cmim and 42 rppd segments, in the pex run of ``signoff run signoff/hbvco.toml --only drc,lvs,pex`` at commit 637cd4a. That run gives 365.5 fF of wiring capacitance.
+Magic keeps one MOS instance for each gate finger, and the cell has a budget of 24. The parameter object counts the fingers and refuses a set over the budget. Magic extracts 24 MOS instances (14 varactor fingers and 10 switch and inverter devices), 13 cap_cmim and 63 rppd segments, in the pex run of ``signoff run signoff/hbvco.toml --only drc,lvs,pex`` at commit 5ee85c8. That run gives 461.1 fF of wiring capacitance.
 
 Placement
 ---------
@@ -79,7 +79,8 @@ Range of the generator
 
 A study may change the sizes, the groups (3 to 8), their wells and their enables. We checked the generator over fingers of 4 to 20 um, 1 or 2 fingers a device, an L of 0.5 to 1.0 um, couplings of 8 to 25 um, 1 to 8 resistor segments, decoupling of 10 to 30 um, 1 to 3 well nodes and 0 to 2 enable bits. We ran drc, lvs and pex on these sets, each clean.
 
-* The committed set.
+* The first committed set, six groups of 6 to 12 um on wells at VDD and five sixths of VDD.
+* The committed set above, whose couplings of 7.6 and 28.3 um and fingers of 1.75 um lie outside those ranges, at commit 5ee85c8.
 * The other end of the ranges, which ``tests/test_varactor.py`` also builds. Well WA on VDD, WB with 8 and 8 segments and 30 um of decoupling, WC with 1 and 2 segments and 10 um. No enable bit. Six groups on VCTRL at an L of 0.5 um, each of 2 fingers, with fingers of 4 to 20 um, couplings of 8 to 25 um and 1, 2, 4, 5, 7 and 8 resistor segments, 24 MOS instances.
 * Seven groups, all switched, on two divided wells, with one park switch on a well.
 * Eight groups on one well on VDD with one enable bit.
@@ -92,7 +93,9 @@ Limits
 
 * The extraction is capacitive only (parasitics "c"), so it holds no wiring resistance.
 * WB is a fixed share of VDD, so it moves with VDD.
-* The park node is VDD in the committed set, so a parked group on WB has its gate 0.2 V above its well. The park parameter also takes a well node.
+* The park node is VDD in the committed set, so a parked group on WB has its gate 0.55 V above its well, and a parked group on WA has its gate on its well, near the C-V minimum. The park parameter also takes a well node.
+* The gate poly of a 12 um finger is contacted at one end. Its resistance is not in the extraction, and it lowers the varactor's Q.
+* WB's divider is a shared bias node of groups B, D and F, with a source resistance of about 16.7 kOhm. Its noise reaches their gates through the wells, which the phase-noise step counts with the gate resistors.
 
 Commands
 --------

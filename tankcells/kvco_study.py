@@ -158,8 +158,8 @@ def _spiceinit():
     return path
 
 
-def run_one(folder, text, window, frequency=True):
-    """One run in its own folder: the printed figures and the frequency of the settled window."""
+def _ngspice(folder, text):
+    """ngspice on one deck in its own folder, one thread, and its output, kept beside it as run.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(_spiceinit(), folder / ".spiceinit")
@@ -171,8 +171,15 @@ def run_one(folder, text, window, frequency=True):
                             text=True)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder} with code {result.returncode}\n{output[-1500:]}")
+    return result.returncode, output
+
+
+def run_one(folder, text, window, frequency=True):
+    """One run in its own folder: the printed figures and the frequency of the settled window."""
+    folder = Path(folder)
+    returncode, output = _ngspice(folder, text)
+    if returncode != 0:
+        raise StudyError(f"ngspice failed in {folder} with code {returncode}\n{output[-1500:]}")
     values = {name: float(value) for name, value in FIGURE.findall(output)}
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -302,17 +309,9 @@ def edge_decks(design, corner, code, vctrl, tail_ma):
 
 
 def resonance_mhz(folder, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(_spiceinit(), folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
+    returncode, output = _ngspice(folder, text)
     values = dict(FIGURE.findall(output))
-    if result.returncode != 0 or "resonance_hz" not in values:
+    if returncode != 0 or "resonance_hz" not in values:
         raise StudyError(f".ac in {folder} found no resonance\n{output[-1500:]}")
     return float(values["resonance_hz"]) / 1e6
 

@@ -287,23 +287,28 @@ def read_gmid_table(path):
     return conditions, table
 
 
-def read_tail_table(path, codes):
-    """Tail current in A for each corner and code, from the table that the bias bench generates."""
+def _generated_rows(path, what, generator, columns):
+    """Data rows of a generated table, after its generator line and its header, each with its line number."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise SizingError(f"cannot read tail table {path}: {error.strerror}, run {TAIL_GENERATOR}") from error
-    if len(lines) < 2 or not lines[0].startswith("#") or TAIL_GENERATOR not in lines[0]:
-        raise SizingError(f"tail table {path} does not start with the line naming {TAIL_GENERATOR}")
+        raise SizingError(f"cannot read {what} {path}: {error.strerror}, run {generator}") from error
+    if len(lines) < 2 or not lines[0].startswith("#") or generator not in lines[0]:
+        raise SizingError(f"{what} {path} does not start with the line naming {generator}")
     rows = list(csv.reader(lines[1:]))
-    if tuple(rows[0]) != TAIL_COLUMNS:
-        raise SizingError(f"tail table {path} must have the columns {', '.join(TAIL_COLUMNS)}")
-
-    table = {}
+    if tuple(rows[0]) != columns:
+        raise SizingError(f"{what} {path} must have the columns {', '.join(columns)}")
     for number, row in enumerate(rows[1:], 3):
-        if len(row) != len(TAIL_COLUMNS):
-            raise SizingError(f"tail table {path} line {number} has {len(row)} values")
+        if len(row) != len(columns):
+            raise SizingError(f"{what} {path} line {number} has {len(row)} values")
+    return list(enumerate(rows[1:], 3))
+
+
+def read_tail_table(path, codes):
+    """Tail current in A for each corner and code, from the table that the bias bench generates."""
+    table = {}
+    for number, row in _generated_rows(path, "tail table", TAIL_GENERATOR, TAIL_COLUMNS):
         corner, code, value = row
         try:
             code, value = int(code), float(value)
@@ -323,21 +328,8 @@ def read_tail_table(path, codes):
 
 def read_varactor_table(path):
     """Large-signal capacitance at code 0 and range at codes 0 and 255 of the varactor, in F, by corner."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SizingError(f"cannot read varactor table {path}: {error.strerror}, run {VARACTOR_GENERATOR}") from error
-    if len(lines) < 2 or not lines[0].startswith("#") or VARACTOR_GENERATOR not in lines[0]:
-        raise SizingError(f"varactor table {path} does not start with the line naming {VARACTOR_GENERATOR}")
-    rows = list(csv.reader(lines[1:]))
-    if tuple(rows[0]) != VARACTOR_COLUMNS:
-        raise SizingError(f"varactor table {path} must have the columns {', '.join(VARACTOR_COLUMNS)}")
-
     table = {}
-    for number, row in enumerate(rows[1:], 3):
-        if len(row) != len(VARACTOR_COLUMNS):
-            raise SizingError(f"varactor table {path} line {number} has {len(row)} values")
+    for number, row in _generated_rows(path, "varactor table", VARACTOR_GENERATOR, VARACTOR_COLUMNS):
         corner, *cells = row
         try:
             values = [float(cell) for cell in cells]
