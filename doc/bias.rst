@@ -272,7 +272,7 @@ vds equals vgs in this deck, since each tank node is the drain of one device and
 
 - The core current equals the tail of the bias bench within 0.5% at every corner.
 - At ss at 4.6 GHz the pair gives at least ``div_drive_v`` per side with margin. At ff at the band top the pair's gate oxide stays within 1.65 V, so ``test_gate_oxide_within_rating_at_ff`` passes and is no longer a listed miss.
-- These are the pair's voltages alone. The varactor gates and the off capbank switches join the stress end with the varactor (finding 23), on the block's stress bench.
+- These are the pair's voltages alone. The Kvco note adds a code table on the tank with the drawn capbank and varactor, which takes the worst of the pair, the varactor gates and the capbank switches at the band top at VCTRL 0.2 and 1.0 V (finding 23). The block's stress bench comes later.
 
 Start-up margin
 ---------------

@@ -32,7 +32,7 @@ Cell       Contents                                                          Sta
 =========  ================================================================  ===========
 xcpair     cross-coupled pair, ABBA common centroid, dummies, p+ guard ring  drawn
 capbank    8-bit cap_cmim array with NMOS switches and padding               drawn
-varactor   AC-coupled sg13_lv_pmos groups                                    not drawn
+varactor   AC-coupled sg13_lv_pmos groups on two wells, MSB bias switches    drawn
 biasdac    beta-multiplier reference with rppd, start-up and EN switches    drawn
 mirror     base leg and three binary legs with drain switches, dummies      drawn
 div2       buffers, TSPC divide-by-2, retiming latch, output driver          not drawn

@@ -172,9 +172,32 @@ def render(parts, design):
             ["aim with the model margin", f"{bottom_target:.1f} MHz or less"],
             ["code 255 at 0.2 V, ff, low parasitic estimate",
              f"{budget['bottom_ff_low_parasitics']['frequency_mhz']:.1f} MHz"]]
-    lines += ["Band ends", "---------", "",
+    lines += ["Band ends on the committed netlists", "----------------------------------", "",
               "Capacitances are differential, from the frequency and the tank inductance, with each cell taken "
               "out of the deck in turn.", "", _table(ends), ""]
+
+    # EXTRACTED
+    def tank(name):
+        return capacitance_ff(extracted[name]["frequency_mhz"], inductance)
+    span = vctrl[-1] - vctrl[0]
+    mean_top = (extracted["top_ss"]["frequency_mhz"] - extracted["top_ss_low_end"]["frequency_mhz"]) / span
+    mean_bottom = (extracted["bottom_ff_high_end"]["frequency_mhz"] - extracted["bottom_ff"]["frequency_mhz"]) / span
+    schematic_top = (top - _point(points, "ss", 0, vctrl[0])["frequency_mhz"]) / span
+    schematic_bottom = (_point(points, "ff", 255, vctrl[-1])["frequency_mhz"] - bottom) / span
+    cut = [["Quantity", "Value"],
+           ["code 0 at 1.0 V, ss", f"{extracted['top_ss']['frequency_mhz']:.1f} MHz"],
+           ["tank capacitance there", f"{tank('top_ss'):.1f} fF"],
+           ["over the capacitance the aim allows", f"{tank('top_ss') - capacitance_ff(top_target, inductance):+.1f} fF"],
+           ["varactor at code 0 and 1.0 V, ss", f"{tank('top_ss') - tank('top_ss_without_varactor'):.1f} fF"],
+           ["capbank at code 0, ss", f"{tank('top_ss_without_varactor') - tank('top_ss_without_cells'):.1f} fF"],
+           ["pair, stand-in and leads, ss", f"{tank('top_ss_without_cells'):.1f} fF"],
+           ["code 255 at 0.2 V, ff", f"{extracted['bottom_ff']['frequency_mhz']:.1f} MHz"],
+           ["mean Kvco at code 0, ss", f"{mean_top:.1f} MHz/V, against {schematic_top:.1f} on the committed netlists"],
+           ["mean Kvco at code 255, ff",
+            f"{mean_bottom:.1f} MHz/V, against {schematic_bottom:.1f} on the committed netlists"]]
+    lines += ["Band ends on the extracted cells", "--------------------------------", "",
+              "The same deck with the netlists of signoff's last pex run of every cell, at the high parasitic "
+              "estimate. The mean Kvco runs from 0.2 to 1.0 V.", "", _table(cut), ""]
 
     # VARACTOR
     measured = varactor_table(points, budget, inductance)
@@ -192,10 +215,12 @@ def render(parts, design):
     ramp_rows += [[f"{a:.1f} to {b:.1f}", f"{s:.1f}", f"{r:.1f}", f"{d:+.1f}"] for a, b, s, r, d in compared]
     largest = max(abs(row[4]) for row in compared)
     lines += ["Stepped against ramped", "----------------------", "",
-              f"Code {ramp['code']} at {ramp['corner']}, VCTRL ramped from 0.2 to 1.0 V over "
-              f"{ramp['ramp_ns']:.0f} ns, {kvco_study.RAMP_TAUS:g} of the longest gate time constant, after a hold "
-              f"of {ramp['hold_ns']:g} ns. The ramp's frequency at each point is a straight-line fit to the cycles "
-              f"within 10 mV of it.", "", _table(ramp_rows), "",
+              f"Code {ramp['code']} at {ramp['corner']}, VCTRL ramped from {vctrl[0] - ramp['margin_v']:g} to "
+              f"{vctrl[-1] + ramp['margin_v']:g} V over {ramp['ramp_ns']:.0f} ns after a hold of {ramp['hold_ns']:g} "
+              f"ns, a rate of {vctrl[-1] - vctrl[0]:g} V in {kvco_study.RAMP_TAUS:g} of the longest gate time "
+              f"constant. The ramp passes the points at one rate, so the gates lag each point alike. The ramp's "
+              f"frequency at each point is a straight-line fit to the cycles within 10 mV of it.", "",
+              _table(ramp_rows), "",
               f"The largest difference is {largest:.1f}%, "
               f"{'within' if largest <= RAMP_TOLERANCE_PCT else 'past'} the {RAMP_TOLERANCE_PCT:g}% that the "
               f"comparison allows.", ""]
@@ -241,6 +266,16 @@ def write_table(measured, path=TABLE):
     path.write_text("\n".join(lines) + "\n")
 
 
+def failures(compared, check):
+    """Comparisons past their tolerance, as messages."""
+    found = []
+    if max(abs(row[4]) for row in compared) > RAMP_TOLERANCE_PCT:
+        found.append("the ramp differs from the steps by more than the tolerance")
+    if abs(check["difference_pct"]) > EDGE_TOLERANCE_PCT:
+        found.append("the edge frequency differs from the .ac resonance by more than the tolerance")
+    return found
+
+
 def main():
     design = sizing.load(sizing.PARAMETERS)
     try:
@@ -251,11 +286,7 @@ def main():
     DOC.write_text(text)
     write_table(measured)
     print(f"wrote {DOC} and {TABLE}")
-    failed = [message for message, bad in (
-        ("the ramp differs from the steps by more than the tolerance",
-         max(abs(row[4]) for row in compared) > RAMP_TOLERANCE_PCT),
-        ("the edge frequency differs from the .ac resonance by more than the tolerance",
-         abs(check["difference_pct"]) > EDGE_TOLERANCE_PCT)) if bad]
+    failed = failures(compared, check)
     if failed:
         sys.exit("kvco report: " + ", ".join(failed))
 
