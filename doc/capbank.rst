@@ -45,7 +45,7 @@ Bit  Units per side  Switch width (um)   Fingers x finger (um)
 7    128             345.54              13 x 26.58
 ===  ==============  ==================  =======================
 
-* Unit cap_cmim, 1.94 um square, about 6.0 fF.
+* Unit cap_cmim, 1.92 um square, about 5.86 fF. The sizing moved it from 1.95 um once it took the varactor's measured large-signal range (Kvco note).
 * Bias resistors, rppd 0.5 um wide, five segments of 12 um, one for each switch node and two for the VMID divider.
 * Inverters, sg13_lv_nmos and sg13_lv_pmos of 0.5/0.13 um. The PMOS and its n-well sit at VMID.
 
@@ -71,7 +71,7 @@ Wiring
 Results
 -------
 
-Every figure below is from the extracted cell, run through ``benches/capmono.sp`` and ``benches/capmono.py``. The corners are the locked corners of the specification. The sizing column is the sizing report's tuning range of the bank at tt times the corner's cap_cmim factor.
+Every figure below is from the extracted cell with the earlier unit of 1.95 um, run through ``benches/capmono.sp`` and ``benches/capmono.py``. The 1.92 um unit lowers the range and the LSB by about 3%. signoff's capmono row runs on the present cell in every CI run. The corners are the locked corners of the specification. The sizing column is the sizing report's tuning range of the bank at tt times the corner's cap_cmim factor.
 
 Differential capacitance and Q at 5 GHz, from ``signoff sim signoff/hbvco.toml capmono --samples 0``:
 

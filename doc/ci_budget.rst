@@ -42,6 +42,16 @@ Stand-in start-up deck
 
 The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 19 + 17 devices) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2251 s of user time and 8.4 minutes of wall time on 5 jobs.
 
+Varactor
+--------
+
+Magic extracts 24 MOS instances from ``varactor`` (14 varactor fingers, four transmission-gate devices, two park switches and four inverter devices), 13 cap_cmim and 63 rppd segments, at the budget of 24. The cell adds no bench to CI. Its drc, lvs and pex run with the other cells.
+
+Kvco study
+----------
+
+The study runs outside CI. One point of ``benches/kvco_study.sp`` on the committed netlists runs 39.1 ns at 1 ps steps. Two runs of the ss point at code 0 and 1.0 V under ``farm-bench`` took 60.6 and 67.6 s of CPU on one thread and 342 MiB, while the test suite shared the machine. The whole ``make kvco-study`` is 216 study points, 48 code-table points, 11 budget and FM points, 6 extracted points, the edge runs and one ramp of 1.72 us. On 8 cores shared with other work, the study part took about 46 minutes of wall time on 6 jobs, and the ramp just under an hour on one.
+
 This landing's CI
 -----------------
 

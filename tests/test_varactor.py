@@ -293,7 +293,7 @@ def test_build_refuses_a_garbled_varactor(tmp_path, capsys):
     assert old in text
     broken = tmp_path / "hbvco.toml"
     broken.write_text(text.replace(old, 'name = "C"\nwell = "WZ"'))
-    for table in ("gmid_lv_nmos.csv", "tail_ma.csv"):
+    for table in ("gmid_lv_nmos.csv", "tail_ma.csv", "varactor_ls.csv"):
         (tmp_path / table).write_text(open(f"design/{table}").read())
     assert build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)]) == 1
     assert "well WZ is not a varactor.well" in capsys.readouterr().err

@@ -161,6 +161,7 @@ def build_broken(tmp_path, old, new):
     broken = tmp_path / "hbvco.toml"
     shutil.copy("design/gmid_lv_nmos.csv", tmp_path)
     shutil.copy("design/tail_ma.csv", tmp_path)
+    shutil.copy("design/varactor_ls.csv", tmp_path)
     broken.write_text(open("design/hbvco.toml").read().replace(old, new))
     return build.main(["--design", str(broken), "--gds", str(tmp_path), "--netlists", str(tmp_path)])
 
