@@ -134,6 +134,13 @@ def _mim_side(value, label):
         raise sizing.SizingError(f"{label} {value:g} um is over the kit's {largest:g} um")
 
 
+def _check_name(label, kind, name, names):
+    if not NAME.match(name):
+        raise sizing.SizingError(f"{label}: a {kind} name is a letter followed by letters and digits")
+    if _folded(names).count(name.upper()) > 1:
+        raise sizing.SizingError(f"{label} is listed twice")
+
+
 def _folded(names):
     """Names in capitals, as SPICE compares them."""
     return [name.upper() for name in names]
@@ -190,10 +197,7 @@ class VaractorParams:
         names = [well.name for well in self.wells]
         for well in self.wells:
             label = f"varactor.well {well.name}"
-            if not NAME.match(well.name):
-                raise sizing.SizingError(f"{label}: a well name is a letter followed by letters and digits")
-            if _folded(names).count(well.name.upper()) > 1:
-                raise sizing.SizingError(f"{label} is listed twice")
+            _check_name(label, "well", well.name, names)
             if well.name.upper() in _folded(self._fixed_nets()):
                 raise sizing.SizingError(f"{label}: the name is already a net of the cell")
             if (well.top_segments == 0) != (well.bottom_segments == 0):
@@ -223,10 +227,7 @@ class VaractorParams:
         enables = [switch.enable for switch in self.switches]
         for group in self.groups:
             label = f"varactor.group {group.name}"
-            if not NAME.match(group.name):
-                raise sizing.SizingError(f"{label}: a group name is a letter followed by letters and digits")
-            if _folded(names).count(group.name.upper()) > 1:
-                raise sizing.SizingError(f"{label} is listed twice")
+            _check_name(label, "group", group.name, names)
             if group.well not in wells:
                 raise sizing.SizingError(f"{label}: well {group.well} is not a varactor.well")
             if group.bias != "VCTRL" and group.bias not in enables:
