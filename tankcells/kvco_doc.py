@@ -37,6 +37,19 @@ def capacitance_ff(frequency_mhz, inductance_nh):
     return 1e3 * sizing.tank_capacitance_pf(frequency_mhz * 1e6, inductance_nh * 1e-9)
 
 
+# CODE TABLE
+def highest_within_rating(worst_by_code, rating):
+    """Highest BIAS code below the first one past the rating, None when code 0 is past it."""
+    highest = None
+    for code, value in enumerate(worst_by_code):
+        if not math.isfinite(value):
+            raise ReportError(f"BIAS {code} has no finite voltage: {value!r}")
+        if value > rating:
+            break
+        highest = code
+    return highest
+
+
 # COMPARISONS
 def ramp_differences(points, ramp):
     """Stepped and ramped local Kvco of the ramp's code and corner, and their difference in percent."""
@@ -140,9 +153,9 @@ def render(parts, design):
     for corner in kvco_study.CORNERS:
         worst_by_code = [max(kvco_study.worst_voltage(row) for row in codes
                              if row["corner"] == corner and row["bias"] == bias) for bias in range(8)]
-        within = [bias for bias in range(8) if worst_by_code[bias] <= rating]
+        highest = highest_within_rating(worst_by_code, rating)
         code_rows.append([corner, *(f"{value:.2f}" for value in worst_by_code),
-                          str(max(within)) if within else "none, a miss"])
+                          "none, a miss" if highest is None else str(highest)])
     lines += ["BIAS codes at the band top", "--------------------------", "",
               "The largest voltage of the pair, the varactor gates and the capbank switches, at code 0 and "
               "VCTRL 0.2 and 1.0 V, for each BIAS code, in V.", "", _table(code_rows), ""]

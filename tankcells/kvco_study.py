@@ -435,9 +435,11 @@ def _nudged(netlist_text, params, target, delta_node="DELTA"):
 def nearest_code(points, corner, target_mhz, vctrl):
     """Capbank code whose frequency lies nearest the target, from the capacitance at codes 0 and 255."""
     def capacitance(code):
-        frequency = next(point["frequency_mhz"] for point in points
-                         if point["corner"] == corner and point["code"] == code and point["vctrl"] == vctrl)
-        return 1 / frequency ** 2
+        found = [point["frequency_mhz"] for point in points
+                 if point["corner"] == corner and point["code"] == code and point["vctrl"] == vctrl]
+        if len(found) != 1:
+            raise StudyError(f"the study holds {len(found)} points for {corner}, code {code}, {vctrl:g} V")
+        return 1 / found[0] ** 2
     low, high = capacitance(0), capacitance(255)
     return max(0, min(255, round(255 * (1 / target_mhz ** 2 - low) / (high - low))))
 

@@ -74,3 +74,15 @@ def test_missing_part_fails(tmp_path):
     (tmp_path / "ramp.json").write_text("{garbled")
     with pytest.raises(kvco_study.StudyError, match="cannot read the ramp"):
         kvco_study.read_part("ramp", tmp_path)
+
+
+@pytest.mark.parametrize("values, highest", [
+    ([1.50, 1.60, 1.64, 1.66], 2), ([1.50, 1.60, 1.65, 1.66], 2), ([1.50, 1.60, 1.651, 1.64], 1),
+    ([1.66, 1.50], None), ([1.40, 1.50], 1)])
+def test_highest_code_within_the_rating(values, highest):
+    assert kvco_doc.highest_within_rating(values, 1.65) == highest
+
+
+def test_code_table_with_a_missing_voltage_fails():
+    with pytest.raises(kvco_doc.ReportError):
+        kvco_doc.highest_within_rating([1.5, float("nan")], 1.65)

@@ -208,3 +208,18 @@ def test_ramp_that_does_not_oscillate_fails():
     time = np.linspace(0, 400e-9, 10000)
     with pytest.raises(kvco_study.StudyError):
         kvco_study.ramp_frequencies(time, np.full_like(time, 0.3), 5.0, 395.0, [0.2, 1.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_to_a_frequency(order):
+    # capacitance linear in code: 1/f^2 from 1/5700^2 at code 0 to 1/4400^2 at code 255
+    points = [{"corner": "tt", "code": code, "vctrl": 0.6, "frequency_mhz": frequency}
+              for code, frequency in ((0, 5700.0), (255, 4400.0))][::order]
+    share = (1 / 5000 ** 2 - 1 / 5700 ** 2) / (1 / 4400 ** 2 - 1 / 5700 ** 2)
+    assert kvco_study.nearest_code(points, "tt", 5000.0, 0.6) == round(255 * share)
+
+
+def test_nearest_code_without_the_end_codes_fails():
+    with pytest.raises(kvco_study.StudyError):
+        kvco_study.nearest_code([{"corner": "tt", "code": 0, "vctrl": 0.6, "frequency_mhz": 5700.0}],
+                                "tt", 5000.0, 0.6)
