@@ -284,6 +284,12 @@ def read_gmid_table(path):
         raise SizingError(f"gm/Id table {path} needs at least three full rows")
     if not np.all(np.isfinite(table)) or not np.all(np.diff(table[:, 0]) > 0):
         raise SizingError(f"gm/Id table {path} needs finite values and a rising vgs column")
+    for column, name in enumerate(GMID_COLUMNS[1:], 1):
+        rows_at_or_below_zero = np.flatnonzero(table[:, column] <= 0)
+        if rows_at_or_below_zero.size:
+            row = rows_at_or_below_zero[0]
+            raise SizingError(f"gm/Id table {path} line {row + 3} has a {name} of {table[row, column]:g}, "
+                              f"not above 0, run {GMID_GENERATOR}")
     return conditions, table
 
 
@@ -305,8 +311,19 @@ def _generated_rows(path, what, generator, columns):
     return list(enumerate(rows[1:], 3))
 
 
+# plausible tail of this block
+TAIL_WINDOW_MA = (0.1, 100.0)
+
+
+def _check_corner(path, what, number, corner):
+    if corner not in CORNERS:
+        raise SizingError(f"{what} {path} line {number} names corner {corner!r}, the sizing covers "
+                          f"{', '.join(CORNERS)} only")
+
+
 def read_tail_table(path, codes):
     """Tail current in A for each corner and code, from the table that the bias bench generates."""
+    floor, ceiling = TAIL_WINDOW_MA
     table = {}
     for number, row in _generated_rows(path, "tail table", TAIL_GENERATOR, TAIL_COLUMNS):
         corner, code, value = row
@@ -314,8 +331,13 @@ def read_tail_table(path, codes):
             code, value = int(code), float(value)
         except ValueError:
             raise SizingError(f"tail table {path} line {number} is unparsable: {','.join(row)}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise SizingError(f"tail table {path} line {number} has a tail of {value:g} mA")
+        _check_corner(path, "tail table", number, corner)
+        if code not in range(codes):
+            raise SizingError(f"tail table {path} line {number} has code {code}, the bias has codes 0 to "
+                              f"{codes - 1}, run {TAIL_GENERATOR}")
+        if not floor <= value <= ceiling:
+            raise SizingError(f"tail table {path} line {number} has a tail of {value:g} mA, outside the "
+                              f"{floor:g} to {ceiling:g} mA that this block's tail can be")
         if (corner, code) in table:
             raise SizingError(f"tail table {path} line {number} repeats {corner} code {code}")
         table[(corner, code)] = value / 1e3
@@ -323,6 +345,14 @@ def read_tail_table(path, codes):
         for code in range(codes):
             if (corner, code) not in table:
                 raise SizingError(f"tail table {path} has no {corner} code {code}, run {TAIL_GENERATOR}")
+
+    # rising tail at each corner
+    for corner in CORNERS:
+        for code in range(1, codes):
+            below, above = table[(corner, code - 1)], table[(corner, code)]
+            if not above > below:
+                raise SizingError(f"tail table {path} has {1e3 * above:g} mA at {corner} code {code}, not above "
+                                  f"the {1e3 * below:g} mA at code {code - 1}, the tail must rise with the code")
     return table
 
 
@@ -335,6 +365,7 @@ def read_varactor_table(path):
             values = [float(cell) for cell in cells]
         except ValueError:
             raise SizingError(f"varactor table {path} line {number} is unparsable: {','.join(row)}") from None
+        _check_corner(path, "varactor table", number, corner)
         if not all(math.isfinite(value) and value > 0 for value in values):
             raise SizingError(f"varactor table {path} line {number} holds a value that is not above 0")
         if corner in table:

@@ -21,10 +21,35 @@ def corner_tail(corner, tail_node_v):
         text = text.replace(f"netlist/{cell}.spice", str(ROOT / "netlist" / f"{cell}.spice"))
     text = corners.corner_deck(text, corner, {"vtail": tail_node_v})
     output = gmid.run_ngspice(_codes_only(text), ["codes.log"])["codes.log"]
-    values = {int(code): float(value) for code, value in LINE.findall(output)}
+    return read_codes(output, corner["name"])
+
+
+def read_codes(output, name):
+    """Tail in mA at each code from the bias bench's print, refused unless it rises within the window."""
+    values = {}
+    for code, value in LINE.findall(output):
+        code = int(code)
+        if code in values:
+            raise gmid.SimulationError(f"bias bench printed code {code} twice at {name}")
+        try:
+            values[code] = float(value)
+        except ValueError:
+            raise gmid.SimulationError(f"bias bench printed an unparsable tail {value!r} for code {code} "
+                                       f"at {name}") from None
     if sorted(values) != list(range(CODES)):
-        raise gmid.SimulationError(f"bias bench printed codes {sorted(values)} at {corner['name']}")
-    return [values[code] for code in range(CODES)]
+        raise gmid.SimulationError(f"bias bench printed codes {sorted(values)} at {name}")
+
+    floor, ceiling = sizing.TAIL_WINDOW_MA
+    tails = [values[code] for code in range(CODES)]
+    for code, tail in enumerate(tails):
+        if not floor <= tail <= ceiling:
+            raise gmid.SimulationError(f"bias bench gives a tail of {tail:g} mA at {name} code {code}, outside "
+                                       f"the {floor:g} to {ceiling:g} mA that this block's tail can be")
+        if code and not tail > tails[code - 1]:
+            raise gmid.SimulationError(f"bias bench gives {tail:g} mA at {name} code {code}, not above the "
+                                       f"{tails[code - 1]:g} mA at code {code - 1}, the tail must rise "
+                                       f"with the code")
+    return tails
 
 
 def _codes_only(text):

@@ -287,6 +287,10 @@ def test_varactor_covering_the_band_refused(params, tmp_path):
     ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4,0.0"}, ["not above 0"]),
     ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4q,111.3"}, ["unparsable"]),
     ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3", "ff": "121.5,71.4,111.3"}, ["3 values"]),
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4,111.3", "xx": "116.6,72.0,116.1"},
+     ["corner 'xx'"]),
+    ({"tt": "116.6,72.0,116.1", "ss": "111.5,72.3,120.6", "ff": "121.5,71.4,111.3", " tt": "116.6,72.0,116.1"},
+     ["corner ' tt'"]),
 ])
 def test_garbled_varactor_table_refused(params, tmp_path, rows, words):
     write_varactor(params, tmp_path, rows)
@@ -411,6 +415,40 @@ def test_stale_table_refused(params):
 def test_missing_table_refused(params):
     params["pair"]["gmid_table"] = str(CASES / "no_such_table.csv")
     refused(params, "no_such_table.csv")
+
+
+def gmid_case(params, folder, vgs, column, value):
+    """The committed gm/Id table with one cell of the row at vgs replaced."""
+    lines = Path("design/gmid_lv_nmos.csv").read_text().splitlines()
+    index = sizing.GMID_COLUMNS.index(column)
+    for number, line in enumerate(lines):
+        cells = line.split(",")
+        if cells[0] == vgs:
+            cells[index] = value
+            lines[number] = ",".join(cells)
+    path = folder / "gmid_lv_nmos.csv"
+    path.write_text("\n".join(lines) + "\n")
+    params["pair"]["gmid_table"] = str(path)
+    return path
+
+
+# the pair interpolates between the rows at 0.640 and 0.650 V, the row at 0.100 V is never used
+@pytest.mark.parametrize("vgs", ["0.640", "0.100"])
+@pytest.mark.parametrize("column", ["id_per_um", "gm_per_um", "gm_over_id"])
+@pytest.mark.parametrize("value", ["0", "-1e-12", "-2.974158e-05"])
+def test_gmid_value_not_above_0_refused(params, tmp_path, vgs, column, value):
+    gmid_case(params, tmp_path, vgs, column, value)
+    refused(params, "gm/Id table", f"has a {column} of {float(value):g}", "not above 0")
+
+
+def test_committed_gmid_table_above_0():
+    _, table = sizing.read_gmid_table("design/gmid_lv_nmos.csv")
+    assert np.all(table[:, 1:] > 0)
+
+
+def test_garbled_gmid_table_refused(params, tmp_path):
+    gmid_case(params, tmp_path, "0.640", "id_per_um", "2.97q-05")
+    refused(params, "gm/Id table", "unparsable")
 
 
 def test_pair_gm_from_ngspice(nominal, design):
@@ -542,6 +580,79 @@ def tail_case(tmp_path, edit):
 def test_garbled_tail_table_refused(params, tmp_path, edit, words):
     params["bias"]["tail_table"] = str(tail_case(tmp_path, edit))
     refused(params, words)
+
+
+def set_tail(lines, corner, code, value):
+    return [f"{corner},{code},{value}" if line.startswith(f"{corner},{code},") else line for line in lines]
+
+
+def tail_rows(lines):
+    return [(corner, int(code), float(value)) for corner, code, value in (line.split(",") for line in lines[2:])]
+
+
+def swap_tails(lines, corner, first, second):
+    tails = {code: value for name, code, value in tail_rows(lines) if name == corner}
+    return set_tail(set_tail(lines, corner, first, tails[second]), corner, second, tails[first])
+
+
+def in_amperes(lines):
+    return lines[:2] + [f"{corner},{code},{value / 1e3:.7f}" for corner, code, value in tail_rows(lines)]
+
+
+def sixteen_codes(lines):
+    return lines + [f"{corner},{code + 8},{value + 3.6:.4f}" for corner, code, value in tail_rows(lines)]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines + ["xx,0,1.9090"], "corner 'xx'"),
+    (lambda lines: lines + [" tt,0,1.9090"], "corner ' tt'"),
+    (lambda lines: lines + ["tt,8,5.5524"], "code 8"),
+    (lambda lines: lines + ["tt,-1,1.4540"], "code -1"),
+    (sixteen_codes, "code 8"),
+], ids=["corner xx", "corner with a space", "code 8", "code -1", "sixteen codes"])
+def test_tail_table_beyond_the_corners_and_codes_refused(params, tmp_path, edit, words):
+    params["bias"]["tail_table"] = str(tail_case(tmp_path, edit))
+    refused(params, "tail table", words)
+
+
+def test_committed_tail_table_within_the_window():
+    table = sizing.read_tail_table("design/tail_ma.csv", 8)
+    floor, ceiling = sizing.TAIL_WINDOW_MA
+    assert len(table) == 24
+    assert all(floor <= value * 1e3 <= ceiling for value in table.values())
+
+
+@pytest.mark.parametrize("corner, code, value, accepted", [
+    ("tt", 0, "0.1", True), ("tt", 0, "0.0999", False), ("ff", 7, "100", True), ("ff", 7, "100.1", False),
+])
+def test_tail_window_edges(tmp_path, corner, code, value, accepted):
+    path = tail_case(tmp_path, lambda lines: set_tail(lines, corner, code, value))
+    if accepted:
+        assert sizing.read_tail_table(path, 8)[(corner, code)] == pytest.approx(float(value) / 1e3)
+    else:
+        with pytest.raises(SizingError, match=f"tail of {value} mA, outside the 0.1 to 100 mA"):
+            sizing.read_tail_table(path, 8)
+
+
+def test_tail_in_amperes_refused(params, tmp_path):
+    params["bias"]["tail_table"] = str(tail_case(tmp_path, in_amperes))
+    refused(params, "tail of 0.001909 mA", "outside")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: swap_tails(lines, "tt", 0, 1), "tt code 1"),
+    (lambda lines: swap_tails(lines, "ff", 6, 7), "ff code 7"),
+    (lambda lines: set_tail(lines, "ss", 4, "3.1179"), "ss code 4"),
+    (lambda lines: set_tail(lines, "ss", 7, "1.5"), "ss code 7"),
+], ids=["first pair swapped", "last pair swapped", "pair equal", "code 7 below code 0"])
+def test_falling_tail_refused(params, tmp_path, edit, words):
+    params["bias"]["tail_table"] = str(tail_case(tmp_path, edit))
+    refused(params, "tail table", words, "must rise with the code")
+
+
+def test_tail_order_taken_by_code_not_by_line(tmp_path):
+    path = tail_case(tmp_path, lambda lines: lines[:2] + lines[:1:-1])
+    assert sizing.read_tail_table(path, 8) == sizing.read_tail_table("design/tail_ma.csv", 8)
 
 
 def test_missing_tail_table_refused(params, tmp_path):
