@@ -1,12 +1,40 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+environment := .venv
+
+# Take a virtual environment where pip refuses the system's python3 (PEP 668), as on Debian
+ifeq ($(origin PYTHON),undefined)
+managed := $(shell python3 -c 'import pathlib, sys, sysconfig; sys.exit(sys.prefix != sys.base_prefix or not pathlib.Path(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED").is_file())' 2>/dev/null && echo yes)
+ifeq ($(managed),yes)
+PYTHON := $(environment)/bin/python
+installed := $(environment)/installed
+else
+PYTHON := python3
+endif
+endif
 
 .PHONY: all setup build netlists sizing tail codes kvco-study test pytest signoff pair-startup clean
 
 all: setup build
 
+build netlists sizing tail codes kvco-study pytest signoff: $(installed)
+
+ifeq ($(managed),yes)
+setup: $(installed)
+
+# Remove a half-made environment, which Debian leaves without pip where python3-venv is missing
+$(environment)/bin/python:
+	python3 -m venv $(environment) || { rm -rf $(environment); exit 1; }
+
+$(installed): requirements.txt | $(environment)/bin/python
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Put the environment first on PATH for the benches' post scripts, which call python3
+signoff: export PATH := $(CURDIR)/$(environment)/bin:$(PATH)
+else
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+endif
 
 build:
 	$(PYTHON) -m tankcells.build

@@ -9,6 +9,8 @@ make        # install the Python packages, build every layout and netlist, check
 make test   # pytest, then signoff run signoff/hbvco.toml
 ```
 
+Where pip refuses to install into the system's `python3` (PEP 668, as with Debian's own Python), `make` sets up a virtual environment in `.venv/` once and installs the packages there. Debian needs `python3-venv` for it. Every target then runs the Python of `.venv/`, and `make signoff` puts `.venv/bin` first on PATH for the benches' post scripts. `make PYTHON=...` takes another interpreter.
+
 `make netlists` and `make sizing` rewrite the committed netlists and `doc/sizing.rst` after a change to `design/hbvco.toml`.
 
 ## Tools
@@ -19,7 +21,7 @@ make test   # pytest, then signoff run signoff/hbvco.toml
 | KLayout with the Python module `klayout` | layout generation through the kit's PCells (library SG13_dev) |
 | ngspice | sizing table and benches |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
-| Python 3.11 with numpy, scipy, jinja2, pytest | library, sizing and tests |
+| Python 3.11 or later with numpy, jinja2, pytest | library, sizing and tests |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of open items, which CI prints on every run.
 
