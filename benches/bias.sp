@@ -12,8 +12,8 @@ Tail current of biasdac and mirror over the codes, after EN and after a BIAS ste
 * CELLS
 .include netlist/biasdac.spice
 .include netlist/mirror.spice
-Xreference en nbias supply 0 biasdac
-Xmirror tail nbias en bias2 bias1 bias0 0 mirror
+Xreference en bias2 bias1 bias0 nbias supply 0 biasdac
+Xmirror tail nbias en 0 mirror
 Vsupply supply 0 {vdd}
 Vtail tail 0 {vtail}
 

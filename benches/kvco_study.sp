@@ -18,8 +18,8 @@ Vsupply supply 0 {vdd}
 Xpair tankp tankn tail 0 xcpair
 Xbank tankp tankn cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0 supply 0 capbank
 Xvar tankp tankn vctrl cap7 cap6 supply 0 varactor
-Xreference en nbias supply 0 biasdac
-Xmirror tail nbias en bias2 bias1 bias0 0 mirror
+Xreference en bias2 bias1 bias0 nbias supply 0 biasdac
+Xmirror tail nbias en 0 mirror
 
 * TANK
 * bondwire and leads of each side, from the block parameters

@@ -12,8 +12,8 @@ Pair start-up with the bias cells and an ideal stand-in tank
 .include netlist/biasdac.spice
 .include netlist/mirror.spice
 Xpair tankp tankn tail 0 xcpair
-Xreference en nbias supply 0 biasdac
-Xmirror tail nbias en bias2 bias1 bias0 0 mirror
+Xreference en bias2 bias1 bias0 nbias supply 0 biasdac
+Xmirror tail nbias en 0 mirror
 Vsupply supply 0 {vdd}
 
 * TANK

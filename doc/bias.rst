@@ -4,20 +4,22 @@ Bias reference and tail mirror
 Design
 ------
 
-The tail of the pair comes from two cells. ``biasdac`` holds a beta-multiplier reference with its start-up and EN switches, and ``mirror`` holds the tail legs. The reference's diode sets NBIAS, and every tail finger copies it.
+The tail of the pair comes from two cells. ``biasdac`` holds a beta-multiplier reference whose source resistor is a 3-bit rppd conductance DAC, with its start-up and EN switches. ``mirror`` copies the reference diode into the tail at a fixed ratio. BIAS moves the reference itself.
 
-- The reference diode MR is one finger of 7 um at L = 0.7 um. Four fingers of the same size (MK1 to MK4) carry the same current at a quarter of the density, with the rppd resistor RK (2 x 5 um) under their sources. A PMOS mirror of two 20 um, L = 0.3 um devices closes the loop.
-- The mirror has an always-on base leg of 8 fingers of 7 um and three binary legs of 2, 4 and 8 fingers of 6.72 um, all at L = 0.7 um. The binary legs are 4% narrower, so the LSB is 0.24 of the base leg and no step from one code to the next reaches 25%.
-- Each leg has a switch at its drain, at L = 0.13 um and twice the leg's width. The base leg's switch takes EN, the binary legs' switches take BIAS[0] to BIAS[2]. The diode has the same switch, so every path from NBIAS to VSS sees the same drop.
+- The reference diode MR is one finger of 7 um at L = 0.7 um. Four fingers of the same size (MK1 to MK4) carry the same current at a quarter of the density, with their sources on the DAC's top node SK. A PMOS mirror of two 40 um, L = 0.3 um devices, each in two fingers of 20 um, closes the loop.
+- The DAC (``tankcells/rdac.py``, cell ``rdac``) is an always-on base of 6.5 units and three branches of 1, 2 and 4 units between SK and VSS. A unit is one rppd segment of 0.5 x 14.5 um and 3 um of switch at L = 0.13 um. The half unit is two segments in series, one PCell of two segments. Each branch has one switch at its VSS end, as wide as its units, so the switch is the same share of every branch. The base's switch takes EN and the branches' switches take BIAS[0] to BIAS[2].
+- The mirror has 16 tail fingers of 7 um at L = 0.7 um, eight units of two fingers between two dummies, so the tail is 16 times the reference. One switch at the tail's drain, twice its width, takes EN. The diode has the same switch, so both paths from NBIAS to VSS see the same drop.
 - The resistor's sheet resistance and the devices' mobility move the reference in opposite senses where slow goes with hot and fast with cold, as at the locked corners.
 
-We sized the cells from schematic runs at tt, ss and ff and at the crossings of slow-cold and fast-hot, with the tail node held by a source.
+The conductance is 6.5 + BIAS units. The square law of a beta multiplier would give the 2.75:1 current range from 1.66:1 of conductance, but in the kit's model the reference grows as about the 1.3 to 1.4th power of the conductance at these densities, between weak inversion (power 1) and the square law (power 2). The base of 6.5 units gives 2.08:1 of conductance, which keeps the first step under 25% and BIAS 7 above 2.6 times BIAS 0 at every locked corner.
 
-- The ratio is a count of fingers of one width and length. In the kit's model a wide finger carries more current per um than a narrow one, about 25% between 28 and 7 um fingers, so a ratio set by width moves with the gate voltage (case B1 of the design review).
-- The switches sit at the legs' drains. At their sources, an off leg's source floated up and switching it on pulled charge from NBIAS, so a step from BIAS 0 to 7 took 9.0 ns at ss to settle (case B2).
-- The PMOS mirror's length sets how much its two drain voltages differ over the corners. L = 0.3 um gave the least spread of the tail over tt, ss and ff among the sizes we ran.
+We sized the cells from schematic runs at tt, ss and ff with scratch decks of the bias bench, before the layout.
 
-Magic extracts 18 MOS instances from ``biasdac`` (16 devices and 2 dummies) and 30 from ``mirror`` (22 tail fingers, 2 dummies and 6 switch fingers), 48 together against the budget of 50.
+- A base of 6 units gave a first step of 23.9% at ss, and a base of 7 units a range of 2.52 at ss, with segments of 1 x 28 um.
+- One 20 um PMOS finger needed 0.76 V source to gate at ss, 85 C and 0.22 mA, which left the beta devices about 0.19 V drain to source at BIAS 7, out of saturation. Two fingers of 20 um need 0.66 V. One finger of 40 um needs 0.83 V, since the kit's model gives a wide single finger less current per um. With a base of 6 units and 1 x 30 um segments, one 40 um finger gave a range of 2.57 at ss and a last step of 6.9%, and two fingers of 20 um gave 2.97 and 10.6%.
+- The ratio is a count of fingers of one width and length, since the kit's model gives a wide finger more current per um than a narrow one (case B1).
+
+Magic extracts 24 MOS instances from ``biasdac`` (22 devices, the PMOS pair's second fingers, and 2 dummies, with 4 DAC switches among the devices) and 22 from ``mirror`` (16 tail fingers, 2 dummies and 4 switch fingers), 46 together against the budget of 50. ``biasdac`` also holds 15 rppd segments.
 
 Ports
 -----
@@ -30,7 +32,10 @@ Ports
      - Function
    * - biasdac
      - EN
-     - high runs the reference, low turns it off, pulls NBIAS to VSS and PBIAS to VDD
+     - high runs the reference and the DAC's base, low turns them off, pulls NBIAS to VSS and PBIAS to VDD
+   * - biasdac
+     - BIAS[2:0]
+     - switches of the DAC's branches, 4, 2 and 1 units
    * - biasdac, mirror
      - NBIAS
      - the reference diode's gate, the gate of every tail finger
@@ -42,30 +47,32 @@ Ports
      - the pair's sources
    * - mirror
      - EN
-     - switch of the base leg
-   * - mirror
-     - BIAS[2:0]
-     - switches of the binary legs, 4, 2 and 1 LSB
+     - switch at the tail's drain
    * - mirror
      - VSS
      - sources, bodies, dummies and guard ring
 
+Layout
+------
+
+``rdac`` places the 13 single segments in one row in the order A B2 A B1 A B2 B0 B2 A B1 A B2 A, so each branch's centroid is the middle segment, and the half unit after them at the right end. SK runs along the row's lower pads on Metal2, each branch has a Metal2 track above the upper pads, and the four switches sit above the tracks, one a row, with their drains brought down to the tracks on Metal3. In ``biasdac`` the DAC sits right of the PMOS pair's well, its SK bar on the beta devices' source band, inside the same guard ring.
+
 EN and start-up
 ---------------
 
-With EN low, MOP holds PBIAS at VDD, MON holds NBIAS at VSS, every leg's switch and the diode's switch are off, and the start-up node is held low. With EN high, a weak PMOS (0.5 x 2 um) lifts the start-up node, and MSI pulls current from PBIAS into NBIAS until NBIAS turns MSN on and pulls the node down again. With TAIL at 0.59 V and BIAS 4 the start-up node settles at 4 to 16 mV at tt, ss and ff and at 24 mV at slow-cold (ss, 1.14 V, -40 C), in runs of a copy of the bias bench on the committed netlists at commit 40bf429 that also printed the node.
+With EN low, MOP holds PBIAS at VDD, MON holds NBIAS at VSS, the DAC's base, the diode's switch and the tail's switch are off, and the start-up node is held low. The BIAS switches follow BIAS, but no current flows through the DAC with the beta devices off. With EN high, a weak PMOS (0.5 x 2 um) lifts the start-up node, and MSI pulls current from PBIAS into NBIAS until NBIAS turns MSN on and pulls the node down again. The start-up circuit is the one of the earlier reference. Its node voltage in operation was measured on that reference at commit 40bf429 (4 to 16 mV at the locked corners) and not again with the DAC.
 
 Bench
 -----
 
 ``benches/bias.sp`` runs on ``mirror`` with ``biasdac`` inside. It holds TAIL at a fixed voltage, the mean of the tail node in oscillation. It finds the tail at each code from eight operating points, then runs one transient of 80 ns: EN rises at 5 ns with BIAS 4, BIAS goes to 0 at 30 ns and to 7 at 45 ns, and EN falls at 60 ns. A settling time is the last time the tail leaves a band of 2% about its mean over the last 5 ns before the next step, from the middle of the step.
 
-The locked corners take no parameters, so signoff cannot hold TAIL at each corner's own mean. Every bias row runs at the lowest and the highest of the three means, 0.53 and 0.65 V, at each corner (case B4). The means come from the stand-in start-up deck at the band top at BIAS 4 (below), and ``tests/test_pair_startup.py`` holds them to ``bias.tail_node_v`` in ``design/hbvco.toml`` within 0.02 V.
+The locked corners take no parameters, so signoff cannot hold TAIL at each corner's own mean. Every bias row runs at the lowest and the highest of the three means, 0.53 and 0.65 V, at each corner (case B4). ``tests/test_pair_startup.py`` holds the means to ``bias.tail_node_v`` in ``design/hbvco.toml``.
 
 Results
 -------
 
-Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run signoff/hbvco.toml`` at commit 40bf429. Every bias row passed.
+Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run signoff/hbvco.toml --only drc,lvs,pex,rebuilt,spec`` on the work tree of this change, before its commit. Every bias row passed.
 
 .. list-table:: Tail (mA) after extraction
    :header-rows: 1
@@ -82,64 +89,64 @@ Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run s
      - 7
    * - tt
      - 0.53
-     - 1.889
-     - 2.339
-     - 2.790
-     - 3.241
-     - 3.692
-     - 4.142
-     - 4.594
-     - 5.044
+     - 1.859
+     - 2.252
+     - 2.676
+     - 3.131
+     - 3.623
+     - 4.145
+     - 4.702
+     - 5.285
    * - tt
      - 0.65
-     - 1.924
-     - 2.382
-     - 2.842
-     - 3.300
-     - 3.760
-     - 4.218
-     - 4.678
-     - 5.136
+     - 1.907
+     - 2.305
+     - 2.734
+     - 3.194
+     - 3.691
+     - 4.219
+     - 4.783
+     - 5.375
    * - ss
      - 0.53
-     - 1.817
-     - 2.250
-     - 2.685
-     - 3.118
-     - 3.553
-     - 3.986
-     - 4.420
-     - 4.853
-   * - ss
-     - 0.65
-     - 1.841
-     - 2.279
-     - 2.721
-     - 3.159
-     - 3.600
-     - 4.038
-     - 4.479
-     - 4.917
-   * - ff
-     - 0.53
-     - 1.840
-     - 2.278
-     - 2.717
+     - 1.827
+     - 2.234
+     - 2.680
      - 3.156
-     - 3.595
-     - 4.033
-     - 4.472
-     - 4.911
+     - 3.657
+     - 4.153
+     - 4.616
+     - 5.019
+   * - ss
+     - 0.65
+     - 1.859
+     - 2.269
+     - 2.718
+     - 3.199
+     - 3.705
+     - 4.209
+     - 4.682
+     - 5.095
+   * - ff
+     - 0.53
+     - 1.881
+     - 2.266
+     - 2.676
+     - 3.110
+     - 3.573
+     - 4.059
+     - 4.573
+     - 5.115
    * - ff
      - 0.65
-     - 1.884
+     - 1.941
      - 2.333
-     - 2.783
-     - 3.232
-     - 3.682
-     - 4.130
-     - 4.580
-     - 5.029
+     - 2.750
+     - 3.191
+     - 3.660
+     - 4.153
+     - 4.674
+     - 5.223
 
 .. list-table:: Rows of our own, worst of both TAIL voltages
    :header-rows: 1
@@ -151,143 +158,115 @@ Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run s
      - ff
    * - tail at BIAS 4 (mA)
      - 3.2 to 4.0
-     - 3.692 to 3.760
-     - 3.553 to 3.600
-     - 3.595 to 3.682
+     - 3.623 to 3.691
+     - 3.657 to 3.705
+     - 3.573 to 3.660
    * - largest step (%)
      - 25 or less
-     - 23.8
-     - 23.8
-     - 23.8
+     - 21.2
+     - 22.3
+     - 20.5
    * - smallest step (%)
-     - 0 or more
-     - 9.8
-     - 9.8
-     - 9.8
+     - 5 or more
+     - 12.4
+     - 8.7
+     - 11.8
    * - BIAS 7 over BIAS 0
      - 2.6 or more
-     - 2.67
-     - 2.67
-     - 2.67
+     - 2.82
+     - 2.74
+     - 2.69
    * - settling after EN (ns)
      - 20 or less
-     - 15.97
-     - 18.89
-     - 11.40
+     - 13.17
+     - 17.45
+     - 9.12
    * - settling after BIAS 0 to 7 (ns)
      - 10 or less
-     - 6.64
-     - 6.06
-     - 5.65
+     - 8.00
+     - 8.26
+     - 6.44
    * - tail with EN low (uA)
      - 1 or less
-     - 0.087
-     - 0.155
-     - 0.030
+     - 0.110
+     - 0.085
+     - 0.068
 
-- The tail at BIAS 4 spreads 1.06:1 over the locked corners at either TAIL voltage, and TAIL from 0.53 to 0.65 V moves it by 1.2 to 2.4%.
-- The reference and its EN logic draw 0.47 to 0.49 mA from VDD.
-- The settling after EN at ss has 1.1 ns of margin. The schematic gave 17.6 ns, so extraction added 1.3 ns. The routing of the block adds capacitance to NBIAS, so this row is the first to watch on the block.
+- The tail at BIAS 4 spreads 1.04:1 over the locked corners and both TAIL voltages.
+- The steps fall from 20 to 22% at BIAS 0 to 8.7 to 12.4% at BIAS 7, as the conductance steps fall from 15.4% to 8.0%. At ss the top steps are the smallest, since the beta devices come nearest to leaving saturation there.
+- The reference and its EN logic draw 0.46 to 0.48 mA from VDD.
+- A BIAS step now moves the reference, so the settling after BIAS 0 to 7 went from 6.1 to 8.3 ns at ss, with 1.7 ns of margin. The settling after EN at ss went from 18.9 to 17.4 ns.
+- ``bias_step_smallest`` now asks for 5%, where 0 counted a flat step as met.
 
-The sizing reads the tail of each corner and code from ``design/tail_ma.csv``, which ``python3 -m tankcells.tail`` writes from the same bench on the committed schematic netlists, each corner at its own mean tail node. It agrees with the extracted runs above to within 0.1% at equal TAIL voltage.
+Square law at one point
+-----------------------
+
+At tt with TAIL at 0.53 V, BIAS 0 to 1 takes the conductance from 6.5 to 7.5 units, 15.4% more. The square law gives 33.1% more current and a linear law 15.4%. The extracted cells give 1.859 to 2.252 mA, 21.1% more, a power of ln(1.211)/ln(1.154) = 1.34. An inverted code would show a falling step, and a bit drawn with twice or half its units a power outside the two laws at the steps it makes. ``tests/test_rdac.py`` holds every step of the generated tail table between the two laws at every corner, and fails on the same table with BIAS[0] and BIAS[1] swapped or with a base twice too large.
+
+Crossings
+---------
+
+Outside the locked corners we ran the bias bench on the committed schematic netlists with TAIL at 0.59 V, from a scratch script on the work tree of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - BIAS 0 (mA)
+     - BIAS 4 (mA)
+     - BIAS 7 (mA)
+     - Largest step (%)
+     - Smallest step (%)
+     - EN low (uA)
+   * - slow-cold (ss, 1.14 V, -40 C, wcs)
+     - 1.168
+     - 2.302
+     - 3.371
+     - 21.4
+     - 12.5
+     - 0.001
+   * - fast-hot (ff, 1.14 V, 85 C, bcs)
+     - 2.668
+     - 5.202
+     - 7.029
+     - 21.4
+     - 8.1
+     - 0.613
+
+BIAS 4 spreads 2.26:1 over the two crossings. BIAS 7 at slow-cold and BIAS 0 at fast-hot both fall inside the window of 3.2 to 3.8 mA of the plan's loss, gain and amplitude section at its ends, so each crossing keeps a usable code in the schematic. The tail with EN low at fast-hot is now within 1 uA. The crossings on the block are build step 10.
+
+Sizing and tables that follow
+-----------------------------
+
+``python3 -m tankcells.tail`` wrote ``design/tail_ma.csv`` from the same bench on the committed schematic netlists, each corner at its own mean tail node, and ``python3 -m tankcells.sizing`` rewrote the sizing report from it. BIAS 4 now gives 3.66 mA at all three corners, against 3.55 to 3.73 mA before, and the largest tail at BIAS 7 rose from 5.10 to 5.34 mA. The pair's and the mirror's wires are sized for the largest tail and grew with it.
+
+The code table of the pair (``doc/bias_codes.rst``) and the Kvco study (``doc/kvco_study.rst``) were run again with the new cells, and their generators wrote both notes.
 
 Pair with the real tail
 -----------------------
 
-The stand-in start-up deck ``benches/pair_startup.sp`` now takes its tail from ``biasdac`` and ``mirror``, and its tank from the block parameters (``benches/tank.spice``, written by the sizing, with the leads as their own elements). An ideal capacitor and resistor stand in for capbank, varactor and loss. EN rises at 1 ns, and a charge of 1e-16 C kicks TANKP at 21 ns. An ideal switch clamps the two tank nodes together until the kick, since round-off otherwise grows into an oscillation before it (case B3). t90 is counted from EN.
+The stand-in start-up deck ``benches/pair_startup.sp`` takes its tail from ``biasdac`` and ``mirror``, and its tank from the block parameters (``benches/tank.spice``, written by the sizing, with the leads as their own elements). An ideal capacitor and resistor stand in for capbank, varactor and loss. EN rises at 1 ns, and a charge of 1e-16 C kicks TANKP at 21 ns. An ideal switch clamps the two tank nodes together until the kick, since round-off otherwise grows into an oscillation before it (case B3). t90 is counted from EN.
 
-- At the band top the capacitor puts code 0 at 1.0 V at the sizing's frequency for the corner, and the loss is the corner's loaded Q at that frequency (603, 525 and 688 ohm at tt, ss and ff).
+- At the band top the capacitor puts code 0 at 1.0 V at the sizing's frequency for the corner, and the loss is the corner's loaded Q at that frequency.
 - At the band bottom every corner runs at 4.6 GHz with the window's loss at ss, 442 ohm.
 
-We ran the deck at BIAS 4 at every locked corner and band end on the committed netlists at the commit of this note, with ``tankcells.startup.run_all`` as ``tests/test_pair_startup.py`` runs it.
-
-.. list-table:: Pair at BIAS 4 with the real tail
-   :header-rows: 1
-
-   * - Corner
-     - Band end
-     - f (GHz)
-     - Tail (mA)
-     - Tail node (V)
-     - Swing per side (V)
-     - vgd max (V)
-     - vgs max (V)
-     - t90 from EN (ns)
-   * - tt
-     - top
-     - 5.649
-     - 3.73
-     - 0.598
-     - 0.647
-     - 1.268
-     - 1.276
-     - 23.9
-   * - tt
-     - bottom
-     - 4.616
-     - 3.75
-     - 0.629
-     - 0.565
-     - 1.103
-     - 1.128
-     - 26.8
-   * - ss
-     - top
-     - 5.489
-     - 3.56
-     - 0.544
-     - 0.596
-     - 1.187
-     - 1.213
-     - 25.0
-   * - ss
-     - bottom
-     - 4.627
-     - 3.57
-     - 0.560
-     - 0.545
-     - 1.081
-     - 1.120
-     - 27.8
-   * - ff
-     - top
-     - 5.832
-     - 3.69
-     - 0.663
-     - 0.663
-     - 1.293
-     - 1.294
-     - 23.4
-   * - ff
-     - bottom
-     - 4.607
-     - 3.71
-     - 0.705
-     - 0.559
-     - 1.083
-     - 1.103
-     - 26.3
-
-vds equals vgs in this deck, since each tank node is the drain of one device and the gate of the other. The bias rows hold TAIL at 0.53 and 0.65 V, which lie within 0.015 V of the band-top means above.
-
-- The core current equals the tail of the bias bench within 0.5% at every corner.
-- At ss at 4.6 GHz the pair gives at least ``div_drive_v`` per side with margin. At ff at the band top the pair's gate oxide stays within 1.65 V, so ``test_gate_oxide_within_rating_at_ff`` passes and is no longer a listed miss.
-- These are the pair's voltages alone. The Kvco note adds a code table on the tank with the drawn capbank and varactor, which takes the worst of the pair, the varactor gates and the capbank switches at the band top at VCTRL 0.2 and 1.0 V (finding 23). The block's stress bench comes later.
+``tests/test_pair_startup.py`` runs the deck at BIAS 4 at every locked corner and band end and holds the pair's gate oxide within 1.65 V at ff, the swing at ss to ``div_drive_v`` and the core current to the bias bench. The code table below runs it at every code.
 
 Start-up margin
 ---------------
 
-The sizing now takes the pair's gm at ss at the bottom limit of the band, 442 ohm, with the least tail that gives ``div_drive_v`` per side there, 3.20 mA (sizing report). gm R/2 of 3 then needs 13.57 mS a device. A second simulation of one device at the start-up point, gate and drain at 1.14 V and the source at the tail node with its body effect, gave 13.39 mS for the 55.2 um pair that the gm/Id table first asked for, short of the margin. The pair now has 5 um fingers, 60 um a device, and gives 13.8 mS there (``tests/test_sizing.py::test_pair_gm_at_the_start_up_point``).
+The sizing takes the pair's gm at ss at the bottom limit of the band, 442 ohm, with the least tail that gives ``div_drive_v`` per side there, 3.20 mA (sizing report). gm R/2 of 3 then needs 13.57 mS a device. A second simulation of one device at the start-up point, gate and drain at 1.14 V and the source at the tail node with its body effect, gave 13.39 mS for the 55.2 um pair that the gm/Id table first asked for, short of the margin. The pair has 5 um fingers, 60 um a device, and gives 13.8 mS there (``tests/test_sizing.py::test_pair_gm_at_the_start_up_point``).
 
 Code table
 ----------
 
-``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.46 V at the most (ff, band top, BIAS 7). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere. The generator ran at the commit of this note and took 2251 s of user time on 5 jobs.
+``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side.
 
 Weak points
 -----------
 
-- The settling after EN at ss is 18.9 ns against 20 ns.
+- The settling after EN at ss is 17.4 ns against 20 ns, and the block's routing adds capacitance to NBIAS.
+- The settling after a BIAS step at ss is 8.3 ns against 10 ns.
 - The bench holds TAIL at both ends of the three means, not at each corner's own.
-- The crossings are not run in this step. The schematic runs we made while sizing gave 2.35 mA at BIAS 4 and 3.21 mA at BIAS 7 at slow-cold, and 4.94 mA at BIAS 4 at fast-hot with 1.56 uA with EN low. Build step 10 runs them on the block.
-- No bench moves the mirror's devices by a gradient, and the reference's MK and MR fingers sit in a separate cell from the tail fingers, so a gradient across the two cells moves the ratio.
+- The half unit sits at the right end of the DAC's row, off the other branches' centroid, and the row has no dummy segments at its ends. No bench moves the devices by a gradient, and the reference's MK and MR fingers sit in a separate cell from the tail fingers.
+- The crossings ran on the schematic only.

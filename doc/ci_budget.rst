@@ -35,12 +35,12 @@ Magic extracts the capbank with 46 MOS instances (30 switch fingers and 16 inver
 Bias cells
 ----------
 
-Magic extracts 18 MOS instances from ``biasdac`` and 30 from ``mirror``, 48 together against a budget of 50. One run of the bias bench on the extracted cells (eight operating points and an 80 ns transient at 10 ps steps), run three times again from the ss run folder of ``signoff run`` at commit 40bf429 with the kit's ``.spiceinit``, took 3.7 to 4.1 s of user time on one thread and 30 MB. The six runs of the bias rows (three corners, two TAIL voltages) come to about 24 s of CPU.
+Magic extracts 24 MOS instances from ``biasdac`` and 22 from ``mirror``, 46 together against a budget of 50, and 15 rppd segments from the DAC. One run of the bias bench on the extracted cells (eight operating points and an 80 ns transient at 10 ps steps), run three times again from a copy of the ss run folder of the signoff run in the bias note, with the kit's ``.spiceinit``, took 4.1 to 4.3 s of user time on one thread and 35 MB, while the Kvco study shared the machine. The six runs of the bias rows (three corners, two TAIL voltages) come to about 25 s of CPU.
 
 Stand-in start-up deck
 ----------------------
 
-The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 19 + 17 devices) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2251 s of user time and 8.4 minutes of wall time on 5 jobs.
+The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 36 + 11 devices, 14 of them rppd) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2251 s of user time and 8.4 minutes of wall time on 5 jobs.
 
 Varactor
 --------

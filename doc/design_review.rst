@@ -38,7 +38,7 @@ Findings of the first review
    * - 5
      - An rppd-referenced mirror rises 35% at ff and falls 26% at ss, so core_current fails at ff and the start-up margin drops at ss.
      - high
-     - The tail is a mirror of a beta multiplier with an rppd source resistor, whose spreads cancel at the locked corners. The sizing reads the simulated tail of each corner and code from a generated table in place of corner factors.
+     - The tail is a fixed-ratio mirror of a beta multiplier whose source resistor is an rppd conductance DAC, and its spreads cancel at the locked corners. The sizing reads the simulated tail of each corner and code from a generated table in place of corner factors.
      - Rows ``bias_tail_nominal`` and ``bias_range`` of the bias bench at tt, ss and ff (bias note). ``tests/test_sizing.py::test_tail_loss_and_amplitude_against_hand_values`` and the garbled tail table tests. core_current on the block in build step 6.
    * - 6
      - A divider bench that prints only the duty cycle passes a divider that skips edges or passes the clock through.
@@ -173,7 +173,7 @@ The plan's bias section was read again after the pair landed. Findings 15 to 19 
    * - 15
      - The beta multiplier holds its tail only where slow goes with hot and fast with cold. At the crossings its spreads add, so no fixed code holds the swing window everywhere.
      - high
-     - BIAS is an amplitude calibration code, an always-on base leg and three binary legs at 0.24 of it, so BIAS 0 to 7 spans 2.67:1 in steps of 24% or less.
+     - BIAS is an amplitude calibration code. It sets the reference's rppd DAC, 6.5 + BIAS units of conductance, so BIAS 0 to 7 spans 2.69:1 or more in steps of 22.3% or less after extraction (case B7).
      - Rows ``bias_step_largest``, ``bias_step_smallest`` and ``bias_range`` at every corner, the code table (bias note). The crossings in build step 10, held open by ``unbuilt:study:corner_crossings``.
    * - 16
      - The start-up margin of 3 at 442 ohm needs 13.6 mS a device, and the tail node sits well above 0.35 V in oscillation.
@@ -186,9 +186,9 @@ The plan's bias section was read again after the pair landed. Findings 15 to 19 
      - No divider. The code table limits the higher codes.
      - The code table. The block's device-voltage row, held open on ``signoff/pending``.
    * - 18
-     - With an always-on base leg, BIAS 0 no longer turns the core off.
+     - With an always-on base, BIAS 0 no longer turns the core off.
      - high
-     - EN turns the reference and every leg off and pulls the mirror gate to VSS. The start-up deck is timed from EN.
+     - EN turns the reference, the DAC's base and the tail's switch off and pulls the mirror gate to VSS. The start-up deck is timed from EN.
      - Row ``bias_off`` at every corner, row ``bias_settle_enable``. The excess-factor case with a bench tail in build step 7.
    * - 19
      - The rating was never checked where the stress is largest, code 0 at VCTRL 1.0 V near the band top at ff.
@@ -236,12 +236,12 @@ Cases of the bias build
    * - B1
      - In the kit's model a wide finger carries more current per um than a narrow one, about 25% between 28 and 7 um fingers. A mirror ratio set by width read 20:1 where the widths gave 11.8:1.
      - high
-     - The reference diode and every tail finger have one width and length, and the ratio is a count of fingers. The binary legs are 4% narrower, a difference the model moves by well under 1%.
-     - ``tankcells/bias.py`` draws every leg from two finger widths. Row ``bias_tail_nominal``.
+     - The reference diode and every tail finger have one width and length, and the ratio is a count of fingers, 16 since BIAS moved into the reference (case B7).
+     - ``tankcells/bias.py`` draws the diode and the tail from one finger width. Row ``bias_tail_nominal``.
    * - B2
      - With source switches, an off leg's source floats up, and switching it on pulls charge from the mirror gate. The tail took 9.0 ns at ss to settle after BIAS 0 to 7, against 10 ns.
      - medium
-     - Switches at the legs' drains, twice the leg's width. A leg's gate charge then changes little when it turns on.
+     - Switches at the legs' drains, twice the leg's width. Since case B7 the tail is one leg, and its one switch keeps this form.
      - Row ``bias_settle_code``.
    * - B3
      - With the kick 20 ns after EN, round-off grew into an oscillation before the kick, and t90 came from the simulator.
@@ -263,6 +263,11 @@ Cases of the bias build
      - medium
      - 5 um fingers, 60 um a device, 13.8 mS at that point.
      - ``tests/test_sizing.py::test_pair_gm_at_the_start_up_point`` and ``test_the_earlier_pair_falls_short_at_the_start_up_point``.
+   * - B7
+     - The block's description puts BIAS into a 3-bit rppd resistor DAC that sets the mirror's reference, and the library is to hold that DAC as a primitive. The landed ``biasdac`` was a beta multiplier with one fixed rppd, and BIAS switched binary legs of the mirror. ``unbuilt:cell:bias_dac`` had been dropped for it. The square law that the description expects (1.66:1 of conductance for 2.75:1 of current) does not hold in the kit's model, where the current goes as about the 1.34th power of the conductance, so that range gives about 2:1.
+     - high
+     - The beta multiplier's source resistor is the DAC primitive ``rdac``, a base of 6.5 units and branches of 1, 2 and 4, each with a switch of 3 um a unit, and the mirror is 16 fingers at a fixed ratio. The base of 6.5 units (2.08:1 of conductance) is the one that kept both the first step under 25% and the range over 2.6 at ss in the schematic runs. The PMOS pair moved to two fingers of 20 um for headroom at ss. ``bias_step_smallest`` asks for 5% instead of 0.
+     - Every bias row after extraction at tt, ss and ff (bias note). ``tests/test_rdac.py`` (placed devices against the netlist, branch units and switch shares against a hand count, every step of the tail table between the linear and the square law, and the same table with two bits swapped or a base twice too large outside it). ``tests/test_biasdac.py`` and ``tests/test_mirror.py``.
 
 Cases of the varactor build
 ---------------------------
@@ -303,6 +308,66 @@ Found while the varactor groups were searched, drawn and studied. The figures ar
      - medium
      - None yet. Its sensitivity is measured for the phase-noise step.
      - The Kvco note's sensitivity table. pnoise bench in build step 7.
+
+Findings of the divider and tank core reviews
+---------------------------------------------
+
+The plan's divider section, and later its sections on the measured parasitics, the tank core and the bias DAC, were read again against the rest of the plan. None of these parts is built yet, so each stands on ``signoff/pending`` as an ``unbuilt:case`` row until its test or run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Taking the latch's opposite phase from the TANKN buffer moves DIV's falling edge earlier by the inverter delay and the clock's excess high time, near 44% at ss, while the latch's two paths drift about 22 ps apart from tt to ss.
+     - high
+     - The phase source is chosen from schematic runs at all three corners before layout.
+     - Not built yet. Divider bench duty at tt, ss and ff before layout and after extraction (build step 4).
+   * - 26
+     - The timing rule protected the TSPC but not the latch, which has about 15 ps at ss from its data at mid-rail to its pull-down.
+     - high
+     - The rule ends at the latch, and the divider bench prints the slack at ss at 5.38 GHz and at the ss band top.
+     - Not built yet. A row of our own on that slack after extraction (build step 4), ``unbuilt:row:div_latch_slack``.
+   * - 27
+     - A common-mode second harmonic on the tank shifts the zero crossings of both clock phases, 1.6 to 3.2 points of duty, which the divider bench's ideal sines cannot show.
+     - medium
+     - DIV ratio and duty measured on ``hbvco`` at the code nearest 5.38 GHz with the divider bench's gating.
+     - Not built yet. A row of our own on ``hbvco`` at every corner (build step 6), ``unbuilt:row:div_on_block``.
+   * - 28
+     - The VCO's swing row and every divider row use exactly ``div_drive_v``, so a part can pass with no margin between swing and sensitivity.
+     - medium
+     - A divider run at 0.8 ``div_drive_v`` per side.
+     - Not built yet. A row of our own at every corner (build step 4), ``unbuilt:row:div_low_drive``.
+   * - 29
+     - ``div2`` runs inside every block transient but was outside the instance budget.
+     - medium
+     - The instance budget counts the divider, and its CPU time is measured alone and in the block.
+     - Not built yet. ``doc/ci_budget.rst`` once ``div2`` is drawn (build step 4).
+   * - 30
+     - Every deck so far simulates sg13_lv_pmos with the kit's quasi-static model (``rfmode=0``), which has no channel or gate resistance. With ``rfmode=1`` the landed varactor loads the tank with up to 2.2 mS at ss and 4.6 GHz, about the whole tank's loss.
+     - high
+     - Every tank run on the RF model, and the varactor redrawn with short channels and fingers for Q.
+     - Not built yet. The varactor repair with the Kvco study on the RF model.
+   * - 31
+     - The capacitance freed by the measured parasitics is fixed over the corners, while what replaces it moves with cap_cmim, so padding trimmed at ss moves code 255 at 0.2 V at ff about 50 MHz past coverage_bottom.
+     - high
+     - The sizing re-solves the allocation from both corner ends with each added femtofarad cornered by its own device.
+     - Not built yet. Sizing tests at both corner ends and the band ends on the extracted tank core (build step 5).
+   * - 32
+     - With the capbank 170 to 215 um from the pads, 10 um leads add 0.08 to 0.15 nH and 0.62 mS of loss at ss, and only ``tankcore`` was to be extracted with resistance.
+     - high
+     - The capbank next to the pads, 20 um TopMetal2 leads modelled as a ladder from the drawn route, and ``hbvco`` extracted with resistance too.
+     - Not built yet. ``tankcore`` and ``hbvco`` with ``parasitics = "rc"`` (build steps 5 and 8).
+   * - 33
+     - The kvco short form alone needs more core-seconds than the spec phase holds, and ``narrowed_pair`` reruns a 100 ns start-up at three corners on one core.
+     - medium
+     - Each kvco point starts near its steady amplitude, the start-up run is about 65 ns, KLU, and each bench's CPU time measured on the block.
+     - Not built yet. ``doc/ci_budget.rst`` with each bench's measured time on the block (build steps 6 and 8).
 
 Listed misses
 -------------

@@ -4,7 +4,7 @@ hbvco design note
 Design
 ------
 
-``hbvco`` is the high-band LC VCO and divide-by-2 of the LO chain. An NMOS-only cross-coupled pair drives a tank whose inductor is a bondwire between the two tank pads. Coarse tuning is an 8-bit cap_cmim bank, fine tuning is a set of AC-coupled sg13_lv_pmos varactor groups. The tail is a mirror of a beta-multiplier reference, with an always-on base leg and three binary legs that BIAS selects for amplitude calibration. The TANKP buffer clocks the divider and the TANKN buffer drives an identical dummy load.
+``hbvco`` is the high-band LC VCO and divide-by-2 of the LO chain. An NMOS-only cross-coupled pair drives a tank whose inductor is a bondwire between the two tank pads. Coarse tuning is an 8-bit cap_cmim bank, fine tuning is a set of AC-coupled sg13_lv_pmos varactor groups. The tail is a fixed-ratio mirror of a beta-multiplier reference, whose source resistor is a 3-bit rppd conductance DAC that BIAS sets for amplitude calibration. The TANKP buffer clocks the divider and the TANKN buffer drives an identical dummy load.
 
 Ports
 -----
@@ -16,7 +16,7 @@ TANKP, TANKN  inout      tank nodes at the two bond pads
 VCTRL         input      varactor control, 0.2 to 1.0 V
 CAP[7:0]      input      capbank code, CMOS levels, 1 adds the unit to the tank
 EN            input      enable, CMOS levels, low turns the bias reference, the tail, the buffers and the divider off and holds DIV low
-BIAS[2:0]     input      amplitude calibration code, CMOS levels, nominal 4 (100b), tail 1 + 0.24 BIAS times the base leg
+BIAS[2:0]     input      amplitude calibration code, CMOS levels, nominal 4 (100b), reference conductance 6.5 + BIAS units
 DIV           output     divide-by-2 output, CMOS levels into at most 50 fF
 VDD           supply     1.2 V for bias, varactor wells, buffers and divider
 VSS           ground     substrate, tail and guard rings
@@ -33,8 +33,8 @@ Cell       Contents                                                          Sta
 xcpair     cross-coupled pair, ABBA common centroid, dummies, p+ guard ring  drawn
 capbank    8-bit cap_cmim array with NMOS switches and padding               drawn
 varactor   AC-coupled sg13_lv_pmos groups on two wells, MSB bias switches    drawn
-biasdac    beta-multiplier reference with rppd, start-up and EN switches    drawn
-mirror     base leg and three binary legs with drain switches, dummies      drawn
+biasdac    beta-multiplier reference on an rppd DAC, start-up, EN switches  drawn
+mirror     16 tail fingers at a fixed ratio, EN drain switch, dummies        drawn
 div2       buffers, TSPC divide-by-2, retiming latch, output driver          not drawn
 hbvco      the block with pads and routing                                   not drawn
 =========  ================================================================  ===========
@@ -57,7 +57,7 @@ The sizing report gives the width per transistor. It is drawn in fingers of 4.6 
 
 Rail widths follow the largest tail current in the sizing's tail table, BIAS 7 at any locked corner, at the Metal2 and Metal3 current density of the SG13G2 Process Specification, section 2.15. TAIL carries the whole tail current, each tank rail half of it and each drain stub a quarter.
 
-Each source and drain strip of Metal1 is 0.25 um wide and meets its vias over less than half the finger, so about 55% of the strip current runs in Metal1. A hand calculation for a tail of 4.2 mA gave about 0.2 mA a strip. Scaled by the tail table, that is about 0.18 mA at BIAS 4 and 0.24 mA at the largest tail (5.06 mA), under the 0.36 mA that section allows on a narrow Metal1 line. The wider fingers of this pair were not part of that calculation.
+Each source and drain strip of Metal1 is 0.25 um wide and meets its vias over less than half the finger, so about 55% of the strip current runs in Metal1. A hand calculation for a tail of 4.2 mA gave about 0.2 mA a strip. Scaled by the tail table, that is about 0.17 mA at BIAS 4 (3.66 mA) and 0.25 mA at the largest tail (5.34 mA), under the 0.36 mA that section allows on a narrow Metal1 line. The wider fingers of this pair were not part of that calculation.
 
 The signed-off pair netlist has 6 devices. Magic extracts one instance a finger, 26 in all.
 
@@ -69,7 +69,7 @@ Capbank
 Bias
 ----
 
-``biasdac`` and ``mirror`` are drawn and signed off alone. The bias note gives the reference, the tail at each code and corner, the settling after EN and after a BIAS step, and the pair's swing and voltages with the real tail.
+``biasdac`` and ``mirror`` are drawn and signed off alone. ``biasdac`` places the library's rppd DAC primitive, cell ``rdac``. The bias note gives the reference, the DAC, the tail at each code and corner, the settling after EN and after a BIAS step, and the pair's swing and voltages with the real tail.
 
 Rules for the parts still to come
 ---------------------------------

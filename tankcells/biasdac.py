@@ -1,9 +1,7 @@
-from dataclasses import dataclass
-
 import klayout.db as db
 
-from tankcells import draw, sizing, tech
-from tankcells.devices import Mos, pcell_variant, place_mos, placed_shapes
+from tankcells import draw, rdac, sizing, tech
+from tankcells.devices import place_mos, place_turned
 
 # matched row, left to right, with the diode at the centroid of the beta devices
 ROW = ("DL", "MK1", "MK2", "MR", "MK3", "MK4", "DR")
@@ -27,64 +25,7 @@ RING_MARGIN_UM = 1.0
 WELL_TAPS = 3
 
 
-@dataclass(frozen=True)
-class Turned:
-    """A transistor turned a quarter, fingers along x, in um of the parent cell."""
-
-    device: Mos
-    strips: tuple
-    gate: tuple
-    left: float
-    right: float
-    bottom: float
-    top: float
-
-
-# PLACEMENT
-def _regions(cell, variant, layer, transform):
-    return placed_shapes(cell.layout(), variant, layer, transform)
-
-
-def _place_turned(cell, device, x, y):
-    """Place the kit's PCell turned a quarter with its active area's lower left corner at (x, y)."""
-    variant = pcell_variant(cell.layout(), device)
-    rotation = db.Trans(db.Trans.R90)
-    active = _regions(cell, variant, "Activ.drawing", rotation)[0]
-    transform = db.Trans(draw.units(x - active[0]), draw.units(y - active[1])) * rotation
-    cell.insert(db.CellInstArray(variant.cell_index(), transform))
-    strips = sorted((b[1], b[3]) for b in _regions(cell, variant, "Metal1.drawing", transform))
-    gates = [(b[1], b[3]) for b in _regions(cell, variant, "GatPoly.drawing", transform)]
-    if len(strips) != device.fingers + 1 or len(gates) != device.fingers:
-        raise tech.TechError(f"{device.name}: PCell drew {len(strips)} strips for {device.fingers} fingers")
-    width = round(active[2] - active[0], 6)
-    height = round(active[3] - active[1], 6)
-    return Turned(device, tuple(strips), gates[0], x, round(x + width, 6), y, round(y + height, 6))
-
-
-def _resistor(cell, resistor, x, y):
-    """The kit's rppd upright with its body's lower left corner at (x, y), returns its lower and upper pads."""
-    parameters = {"w": f"{resistor.width_um:g}u", "l": f"{resistor.segment_um:g}u",
-                  "NumberOfSegments": resistor.segments, "SegmentConnection": "Serial", "b": "0"}
-    layout = cell.layout()
-    variant = layout.create_cell("rppd", tech.PCELL_LIBRARY, parameters)
-    if variant is None:
-        raise tech.TechError(f"{resistor.name}: PCell rppd did not build")
-    transform = db.Trans(draw.units(x), draw.units(y))
-    cell.insert(db.CellInstArray(variant.cell_index(), transform))
-    pads = sorted(_regions(cell, variant, "Metal1.drawing", transform), key=lambda b: b[1])
-    if len(pads) != 2:
-        raise tech.TechError(f"{resistor.name}: PCell drew {len(pads)} terminal pads, not 2")
-    return pads
-
-
 # VIAS
-def _via1(cell, x, y):
-    """Via1 on a Metal1 line, with the Metal1 widened and a Metal2 landing."""
-    draw.box(cell, "Metal1.drawing", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
-    draw.box(cell, "Via1.drawing", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    draw.box(cell, "Metal2.drawing", x - COLUMN_UM / 2, y - 0.145, x + COLUMN_UM / 2, y + 0.145)
-
-
 def _via2(cell, x, y):
     draw.box(cell, "Via2.drawing", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
@@ -100,13 +41,6 @@ def _stack(cell, x, y):
         draw.box(cell, f"{metal}.drawing", x - half, y - half, x + half, y + half)
     draw.box(cell, "Via1.drawing", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     _via2(cell, x, y)
-
-
-def _gate_contact(cell, x, y, poly):
-    """Poly pad, contact and a square of Metal1 at (x, y), the pad drawn over poly's box."""
-    draw.box(cell, "GatPoly.drawing", *poly)
-    draw.box(cell, "Cont.drawing", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    draw.box(cell, "Metal1.drawing", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
 def _snap(value):
@@ -186,13 +120,13 @@ def _logic_device(cell, unit, rails):
     source_x = _strip_centre(source)
     gate_x = round(source_x - 0.51, 6)
     gate_y = bottom - 0.33
-    _gate_contact(cell, gate_x, gate_y, (gate_x - 0.15, bottom - 0.48, unit.gates[0][1], bottom - 0.18))
-    _via1(cell, gate_x, gate_y)
+    draw.gate_contact(cell, gate_x, gate_y, (gate_x - 0.15, bottom - 0.48, unit.gates[0][1], bottom - 0.18))
+    draw.via1(cell, gate_x, gate_y)
     _land(cell, gate_x, gate_y, rails[device.gate])
     for strip, net in ((source, device.source), (drain, device.drain)):
         centre = _strip_centre(strip)
         draw.box(cell, "Metal1.drawing", centre - COLUMN_UM / 2, bottom, centre + COLUMN_UM / 2, unit.top)
-        _via1(cell, centre, bottom + 0.17)
+        draw.via1(cell, centre, bottom + 0.17)
         _land(cell, centre, bottom + 0.17, rails[net])
 
 
@@ -209,17 +143,18 @@ def _land(cell, x, y, rail):
 
 # PMOS PAIR
 def _pair_gates(cell, lower, upper):
-    """Gate pads at the right end, joined on Metal1 and to the upper device's lower strip."""
+    """Gate pads at the right end, joined on Metal1 and to the upper device's drain strip."""
     x = lower.right + 0.38
     for unit in (lower, upper):
-        middle = (unit.gate[0] + unit.gate[1]) / 2
-        _gate_contact(cell, x, middle, (lower.right + 0.18, middle - 0.15, lower.right + 0.58, middle + 0.15))
-    low = (lower.gate[0] + lower.gate[1]) / 2 - 0.155
-    high = (upper.gate[0] + upper.gate[1]) / 2 + 0.155
+        for gate in unit.gates:
+            middle = (gate[0] + gate[1]) / 2
+            draw.gate_contact(cell, x, middle, (lower.right + 0.18, middle - 0.15, lower.right + 0.58, middle + 0.15))
+    low = (lower.gates[0][0] + lower.gates[0][1]) / 2 - 0.155
+    high = (upper.gates[-1][0] + upper.gates[-1][1]) / 2 + 0.155
     draw.box(cell, "Metal1.drawing", x - 0.155, low, x + 0.155, high)
-    strip = upper.strips[0]
+    strip = upper.strips[1]
     draw.box(cell, "Metal1.drawing", upper.right - 0.1, strip[0], x, strip[1])
-    return x, (lower.gate[0] + lower.gate[1]) / 2
+    return x, (lower.gates[0][0] + lower.gates[0][1]) / 2
 
 
 def build(params, layout=None):
@@ -238,26 +173,19 @@ def build(params, layout=None):
     diode = placed["MR"]
     row_right = placed[ROW[-1]].active_right
 
-    # RESISTOR
-    resistor = params.resistors()[0]
     source_middle = _snap(sum(bands["source"]) / 2)
-    resistor_x = row_right + 1.2
-    low_pad, high_pad = _resistor(cell, resistor, resistor_x, source_middle + 0.28)
-    draw.cut_array(cell, "Via1", *low_pad, 0.05, 0.05)
-    draw.box(cell, "Metal2.drawing", beta[0].left - 0.1, bands["source"][0], low_pad[2], bands["source"][1])
-    resistor_right = resistor_x + resistor.width_um + 0.2
 
     # DIODE SWITCH
     # lies along the row above the gate band, its lower strip on DR and its upper strip on NBIAS
     switch_device = devices["MRS"]
     diode_x = (diode.left + diode.right) / 2
-    switch = _place_turned(cell, switch_device, diode_x - switch_device.finger_um / 2, gate_band[1] + 0.5)
+    switch = place_turned(cell, switch_device, diode_x - switch_device.finger_um / 2, gate_band[1] + 0.5)
     dr_strip, nbias_strip = switch.strips
     switch_gate_y = (switch.gate[0] + switch.gate[1]) / 2
     en_x = switch.left - 0.38
-    _gate_contact(cell, en_x, switch_gate_y, (switch.left - 0.58, switch_gate_y - 0.15, switch.left - 0.18,
+    draw.gate_contact(cell, en_x, switch_gate_y, (switch.left - 0.58, switch_gate_y - 0.15, switch.left - 0.18,
                                               switch_gate_y + 0.15))
-    _via1(cell, en_x, switch_gate_y)
+    draw.via1(cell, en_x, switch_gate_y)
 
     # DR TO THE SWITCH
     drain_x = _strip_centre(diode.drains()[0])
@@ -266,7 +194,7 @@ def build(params, layout=None):
     draw.cut_array(cell, "Via2", drain_x - 0.2, middle[0], drain_x + 0.2, middle[1], 0.05, 0.05)
     dr_y = _strip_centre(dr_strip)
     draw.box(cell, "Metal3.drawing", drain_x - 0.2, middle[0], drain_x + 0.2, dr_y + 0.2)
-    _via1(cell, drain_x, dr_y)
+    draw.via1(cell, drain_x, dr_y)
     draw.box(cell, "Metal2.drawing", drain_x - 0.2, dr_y - 0.2, drain_x + 0.2, dr_y + 0.2)
     _via2(cell, drain_x, dr_y)
 
@@ -274,8 +202,8 @@ def build(params, layout=None):
     gate_x = (beta[-1].gates[0][0] + beta[-1].gates[0][1]) / 2
     nbias_y = _strip_centre(nbias_strip)
     gate_y = (gate_band[0] + gate_band[1]) / 2
-    _via1(cell, gate_x, gate_y)
-    _via1(cell, gate_x, nbias_y)
+    draw.via1(cell, gate_x, gate_y)
+    draw.via1(cell, gate_x, nbias_y)
     _column(cell, gate_x, gate_y, nbias_y)
 
     # RAILS
@@ -302,10 +230,10 @@ def build(params, layout=None):
     # PMOS PAIR
     # both sources outward, so VDD runs along the outer strips and the two drains face each other
     pmos = devices["MPM"]
-    pair_right = max(logic_right + 1.7, resistor_right + 0.3)
+    pair_right = max(logic_right + 1.7, row_right + 1.0)
     pair_left = pair_right - pmos.finger_um
-    mirror = _place_turned(cell, pmos, pair_left, logic_top + 1.0)
-    reference = _place_turned(cell, devices["MPD"], pair_left, mirror.top + PAIR_GAP_UM)
+    mirror = place_turned(cell, pmos, pair_left, logic_top + 1.0)
+    reference = place_turned(cell, devices["MPD"], pair_left, mirror.top + PAIR_GAP_UM)
     pbias_x, pbias_y = _pair_gates(cell, mirror, reference)
 
     # WELL TAPS
@@ -323,20 +251,21 @@ def build(params, layout=None):
     # VDD, NBIAS and PBIAS between the channel and the pair, right of the logic row
     vdd_x = pair_right - 0.8
     nbias_x = pair_right - 0.3
-    _via1(cell, vdd_x, _strip_centre(mirror.strips[0]))
-    _via1(cell, vdd_x, _strip_centre(reference.strips[-1]))
+    # sources on the outer strips of each device, drains in the middle
+    for strip in (*mirror.sources(), *reference.sources()):
+        draw.via1(cell, vdd_x, _strip_centre(strip))
     _column(cell, vdd_x, rails["VDD"][0], _strip_centre(reference.strips[-1]))
     _via2(cell, vdd_x, sum(rails["VDD"]) / 2)
 
     draw.box(cell, "Metal1.drawing", switch.right - 0.1, nbias_y - 0.125, nbias_x, nbias_y + 0.125)
-    _via1(cell, nbias_x, nbias_y)
-    _via1(cell, nbias_x, _strip_centre(mirror.strips[-1]))
-    _column(cell, nbias_x, nbias_y, _strip_centre(mirror.strips[-1]))
+    draw.via1(cell, nbias_x, nbias_y)
+    draw.via1(cell, nbias_x, _strip_centre(mirror.strips[1]))
+    _column(cell, nbias_x, nbias_y, _strip_centre(mirror.strips[1]))
     _via2(cell, nbias_x, sum(rails["NBIAS"]) / 2)
 
     drain_band = bands["drain"]
     draw.box(cell, "Metal2.drawing", beta[0].left - 0.1, drain_band[0], pbias_x + COLUMN_UM / 2, drain_band[1])
-    _via1(cell, pbias_x, pbias_y)
+    draw.via1(cell, pbias_x, pbias_y)
     _column(cell, pbias_x, drain_band[0], pbias_y)
     _via2(cell, pbias_x, sum(rails["PBIAS"]) / 2)
 
@@ -348,11 +277,24 @@ def build(params, layout=None):
     draw.box(cell, "NWell.drawing", pmos_units[0].left - 0.07 - WELL_MARGIN_UM, logic_bottom - WELL_MARGIN_UM,
              pmos_units[-1].right + 0.07 + WELL_MARGIN_UM, mirror.bottom)
 
+    # DAC
+    # right of the pair's well, its top-node bar on the beta devices' source band
+    dac_layout, dac_cell, dac_pins = rdac.build(params.dac, layout, labels=False)
+    dac_x = _snap(right + 0.5 - dac_pins["EN"][0])
+    offset = db.DTrans(dac_x, source_middle)
+    cell.insert(db.DCellInstArray(dac_cell.cell_index(), offset))
+    pins = {net: tuple(round(v, 6) for v in (box[0] + dac_x, box[1] + source_middle, box[2] + dac_x,
+                                               box[3] + source_middle)) for net, box in dac_pins.items()}
+    draw.box(cell, "Metal2.drawing", beta[0].left - 0.1, bands["source"][0], pins["SK"][0] + 0.5, bands["source"][1])
+    dac_right = max(box[2] for box in pins.values())
+    dac_top = max(box[3] for box in pins.values())
+
     # GUARD RING
-    inner = (left - 0.8, ring_bottom, max(right, resistor_right) + 0.8, tap_top + 0.5 + 0.8)
+    inner = (left - 0.8, ring_bottom, dac_right + 0.8, max(tap_top + 0.5, dac_top) + 0.8)
     outer = (inner[0] - RING_UM, inner[1] - RING_UM, inner[2] + RING_UM, inner[3] + RING_UM)
     draw.tap_ring(cell, *outer, RING_UM)
-    draw.box(cell, "Metal1.drawing", high_pad[0], high_pad[1], inner[2], high_pad[3])
+    vss = pins["VSS"]
+    draw.box(cell, "Metal1.drawing", vss[0], vss[1], vss[2], inner[3] + RING_UM / 2)
 
     # RAIL METAL
     rail_left = inner[0] + 0.4
@@ -363,10 +305,22 @@ def build(params, layout=None):
         draw.box(cell, "Metal3.drawing", start, low, rail_right, high)
     _stack(cell, ring_x, sum(rails["VSS"]) / 2)
 
+    # EN TO THE DAC
+    en = pins["EN"]
+    en_x = (en[0] + en[2]) / 2
+    low, high = rails["EN"]
+    draw.box(cell, "Metal3.drawing", rail_right - 0.2, low, en_x + 0.2, high)
+    _column(cell, en_x, (low + high) / 2, (en[1] + en[3]) / 2)
+    _via2(cell, en_x, (low + high) / 2)
+    draw.box(cell, "Metal2.drawing", en_x - 0.2, (low + high) / 2 - 0.2, en_x + 0.2, (low + high) / 2 + 0.2)
+
     # PINS
     for net in ("EN", "NBIAS", "VDD"):
         low, high = rails[net]
         draw.label(cell, "Metal3", net, rail_left + 0.5, (low + high) / 2, (rail_left, low, rail_left + 1.0, high))
+    for bit in range(params.dac.bits):
+        pad = pins[f"BIAS[{bit}]"]
+        draw.label(cell, "Metal2", f"BIAS[{bit}]", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, pad)
     draw.label(cell, "Metal1", "VSS", outer[0] + RING_UM / 2, (outer[1] + outer[3]) / 2,
                (outer[0], outer[1] + RING_UM, outer[0] + RING_UM, outer[3] - RING_UM))
     return layout, cell, {**placed, **logic, "MRS": switch, "MPM": mirror, "MPD": reference}

@@ -50,12 +50,12 @@ def varactor_netlist(params):
 
 
 def biasdac_netlist(params):
-    return netlist.render("bias.spice.j2", cell="biasdac", ports=bias.BIASDAC_PORTS,
+    return netlist.render("bias.spice.j2", cell="biasdac", ports=params.ports(),
                           devices=params.transistors(), resistors=params.resistors())
 
 
 def mirror_netlist(params):
-    return netlist.render("bias.spice.j2", cell="mirror", ports=bias.mirror_ports(params.bits),
+    return netlist.render("bias.spice.j2", cell="mirror", ports=bias.MIRROR_PORTS,
                           devices=params.transistors(), resistors=params.resistors())
 
 

@@ -112,3 +112,59 @@ def place_mos(cell, device, x, y):
         )
     width = round(origin.width() * dbu, 6)
     return Placed(device, strips, gates, y, round(y + device.finger_um, 6), x, round(x + width, 6))
+
+
+@dataclass(frozen=True)
+class Turned:
+    """A transistor turned a quarter, fingers along x, in um of the parent cell."""
+
+    device: Mos
+    strips: tuple
+    gates: tuple
+    left: float
+    right: float
+    bottom: float
+    top: float
+
+    @property
+    def gate(self):
+        return self.gates[0]
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+
+def place_turned(cell, device, x, y):
+    """Place the kit's PCell turned a quarter with its active area's lower left corner at (x, y)."""
+    layout = cell.layout()
+    variant = pcell_variant(layout, device)
+    rotation = db.Trans(db.Trans.R90)
+    active = placed_shapes(layout, variant, "Activ.drawing", rotation)[0]
+    transform = db.Trans(draw.units(x - active[0]), draw.units(y - active[1])) * rotation
+    cell.insert(db.CellInstArray(variant.cell_index(), transform))
+    strips = sorted((b[1], b[3]) for b in placed_shapes(layout, variant, "Metal1.drawing", transform))
+    gates = sorted((b[1], b[3]) for b in placed_shapes(layout, variant, "GatPoly.drawing", transform))
+    if len(strips) != device.fingers + 1 or len(gates) != device.fingers:
+        raise tech.TechError(f"{device.name}: PCell drew {len(strips)} strips for {device.fingers} fingers")
+    width = round(active[2] - active[0], 6)
+    height = round(active[3] - active[1], 6)
+    return Turned(device, tuple(strips), tuple(gates), x, round(x + width, 6), y, round(y + height, 6))
+
+
+def place_rppd(cell, resistor, x, y, transform=None):
+    """The kit's rppd with its first body's lower left corner at (x, y), returns its Metal1 boxes low to high."""
+    parameters = {"w": f"{resistor.width_um:g}u", "l": f"{resistor.segment_um:g}u",
+                  "NumberOfSegments": resistor.segments, "SegmentConnection": "Serial", "b": "0"}
+    layout = cell.layout()
+    variant = layout.create_cell("rppd", tech.PCELL_LIBRARY, parameters)
+    if variant is None:
+        raise tech.TechError(f"{resistor.name}: PCell rppd did not build")
+    placement = db.Trans(draw.units(x), draw.units(y))
+    cell.insert(db.CellInstArray(variant.cell_index(), placement))
+    metal = sorted(placed_shapes(layout, variant, "Metal1.drawing", placement), key=lambda b: (b[1], b[0]))
+    if len(metal) != resistor.segments + 1:
+        raise tech.TechError(f"{resistor.name}: PCell drew {len(metal)} Metal1 shapes for {resistor.segments} segments")
+    return metal

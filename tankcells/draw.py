@@ -32,6 +32,21 @@ def label(cell, metal, text, x, y, pin_box=None):
         cell.shapes(layer_index(layout, f"{metal}.pin")).insert(db.Text(text, db.Trans(units(x), units(y))))
 
 
+# CONTACTS
+def gate_contact(cell, x, y, poly):
+    """Poly pad, contact and a square of Metal1 at (x, y), the pad drawn over poly's box."""
+    box(cell, "GatPoly.drawing", *poly)
+    box(cell, "Cont.drawing", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "Metal1.drawing", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+
+def via1(cell, x, y, landing_um=0.25):
+    """Via1 on a Metal1 line, with the Metal1 widened and a Metal2 landing."""
+    box(cell, "Metal1.drawing", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
+    box(cell, "Via1.drawing", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Metal2.drawing", x - landing_um / 2, y - 0.145, x + landing_um / 2, y + 0.145)
+
+
 # CUT ARRAYS
 def cut_positions(start, stop, size, space, enclosure):
     """Centres of the most cuts of size and space that fit start..stop with the enclosure."""

@@ -281,7 +281,7 @@ def slopes(points):
 
 # EDGE OF OSCILLATION
 def _tail_from_source(text):
-    line = "Xmirror tail nbias en bias2 bias1 bias0 0 mirror\n"
+    line = "Xmirror tail nbias en 0 mirror\n"
     if text.count(line) != 1:
         raise StudyError("study deck has no single mirror line to replace by a bench tail")
     return text.replace(line, "Itail tail 0 {itail}\n.param itail=1m\n")

@@ -15,9 +15,6 @@ DEVICE_GAP_UM = 0.4
 SPINE_GAP_UM = 0.6
 PIN_UM = 0.6
 
-# switches bottom to top in pairs, each pair around one shared TAIL spine
-SWITCH_PAIRS = (("A", "B2"), ("B1", "B0"))
-
 
 @dataclass(frozen=True)
 class MirrorLayout:
@@ -33,10 +30,9 @@ class MirrorLayout:
     def from_design(cls, design, sized):
         return cls(bias.MirrorParams.from_design(design), round(sized.tail_top_ma, 3))
 
-    def leg_ma(self, leg):
-        """Share of the largest tail that one leg carries, in proportion to its width."""
-        widths = {name: units * finger for name, _, units, finger in self.devices.legs()}
-        return self.tail_ma * widths[leg] / sum(widths.values())
+    def drain_strip_ma(self):
+        """Current of a drain strip, which two fingers share unless the unit has one."""
+        return self.tail_ma * min(2, self.devices.unit_fingers) / self.devices.ratio()
 
     def tail_width_um(self):
         return tech.width_for_current("Metal4", self.tail_ma, 0.8)
@@ -44,12 +40,20 @@ class MirrorLayout:
     def vss_width_um(self):
         return tech.width_for_current("Metal2", self.tail_ma, 0.8)
 
-    def spine_um(self, current_ma):
-        return tech.width_for_current("Metal3", current_ma, 0.8)
+    def spine_um(self):
+        return tech.width_for_current("Metal3", self.tail_ma, 0.8)
 
-    def stub_um(self, leg):
-        units = bias.MIRROR_PATTERN.count(leg)
-        return tech.width_for_current("Metal4", self.leg_ma(leg) / units, 0.4)
+    def stub_um(self):
+        return tech.width_for_current("Metal4", self.tail_ma / self.devices.units, 0.4)
+
+    def strip_um(self):
+        return tech.rule("V1_a") + 2 * 0.03
+
+    def drain_strip_um(self):
+        return tech.width_for_current("Metal1", self.drain_strip_ma(), self.strip_um())
+
+    def bar_um(self, count):
+        return tech.width_for_current("Metal3", self.tail_ma / count, BAR_UM)
 
 
 # ROW
@@ -77,7 +81,11 @@ def _gate_bar(cell, unit, poly_bottom, bar_bottom):
     return metal
 
 
-# SWITCHES
+def _active(layout, device):
+    return placed_shapes(layout, pcell_variant(layout, device), "Activ.drawing", db.Trans())[0]
+
+
+# SWITCH
 @dataclass
 class Switch:
     device: object
@@ -88,15 +96,10 @@ class Switch:
     gate_line: tuple
 
 
-def _active(layout, device):
-    return placed_shapes(layout, pcell_variant(layout, device), "Activ.drawing", db.Trans())[0]
+def _switch(cell, device, y0):
+    """Switch with horizontal fingers centred on x = 0 and its gate line below.
 
-
-def _switch(cell, device, y0, tail_up):
-    """Switch with horizontal fingers centred on x = 0, combs of Metal3 bars to a spine on either side.
-
-    Even strips are sources on the leg, odd strips drains on TAIL. TAIL bars leave upward when tail_up,
-    the leg's bars downward, and the other way round otherwise.
+    Even strips are sources on DA, odd strips drains on TAIL. Their pads alternate between the nets along x.
     """
     layout = cell.layout()
     variant = pcell_variant(layout, device)
@@ -110,9 +113,9 @@ def _switch(cell, device, y0, tail_up):
 
     # PADS
     # widen the PCell's strip only under each Via1, and step to Via2 along a pad long enough for Mn.d
-    bars = {"leg": [], "TAIL": []}
+    bars = {"DA": [], "TAIL": []}
     x = left + 0.05
-    net = "leg"
+    net = "DA"
     while x + PAD_UM <= right - 0.05 + 1e-9:
         ends = []
         for index, strip in enumerate(strips):
@@ -128,27 +131,25 @@ def _switch(cell, device, y0, tail_up):
         centre = round(x + PAD_UM - 0.145, 6)
         bars[net].append((centre, min(ends), max(ends)))
         x += BAR_PITCH_UM / 2
-        net = "TAIL" if net == "leg" else "leg"
+        net = "TAIL" if net == "DA" else "DA"
 
     # GATE
-    if tail_up:
-        line = (bottom - GATE_LINE_GAP_UM - GATE_LINE_UM, bottom - GATE_LINE_GAP_UM)
-    else:
-        line = (top + GATE_LINE_GAP_UM, top + GATE_LINE_GAP_UM + GATE_LINE_UM)
+    line = (bottom - GATE_LINE_GAP_UM - GATE_LINE_UM, bottom - GATE_LINE_GAP_UM)
     for sign in (-1, 1):
         poly = (sign * (half + 0.10), bottom - 0.05, sign * (half + 0.56), top + 0.05)
         draw.box(cell, "GatPoly.drawing", *poly)
         draw.cut_array(cell, "Cont", *poly, 0.07, 0.1)
-        draw.box(cell, "Metal1.drawing", sign * (half + 0.20), min(bottom, line[0]), sign * (half + 0.46),
-                 max(top, line[1]))
+        draw.box(cell, "Metal1.drawing", sign * (half + 0.20), line[0], sign * (half + 0.46), top)
     return Switch(device, bottom, top, half, bars, line)
 
 
-def _comb(cell, switch, net, spine):
-    """Bars of one net from its strips to its spine."""
-    for centre, low, high in switch.bars[net]:
-        draw.box(cell, "Metal3.drawing", centre - BAR_UM / 2, min(low, spine[0]), centre + BAR_UM / 2,
+def _comb(cell, bars, spine, width):
+    """Metal3 bars from one net's pads to its spine, and the spine under all of them."""
+    for centre, low, high in bars:
+        draw.box(cell, "Metal3.drawing", centre - width / 2, min(low, spine[0]), centre + width / 2,
                  max(high, spine[1]))
+    centres = [centre for centre, _, _ in bars]
+    draw.box(cell, "Metal3.drawing", min(centres) - width / 2, spine[0], max(centres) + width / 2, spine[1])
 
 
 def build(params, layout=None):
@@ -156,30 +157,26 @@ def build(params, layout=None):
     cell = layout.create_cell("mirror")
     mirror = params.devices
     left_dummy, right_dummy = mirror.dummies()
-    devices = [left_dummy, *mirror.units(), right_dummy]
-    switches = {leg: device for (leg, *_), device in zip(mirror.legs(), mirror.switches())}
+    devices = [left_dummy, *mirror.units_list(), right_dummy]
 
-    via = tech.rule("V1_a")
+    finger = mirror.finger_um
     via_enclosure = tech.rule("V1_c1")
-    strip_width = via + 2 * 0.03
+    strip_width = params.strip_um()
+    drain_width = params.drain_strip_um()
     metal_space = tech.rule("M1_b")
-    finger = max(device.finger_um for device in devices)
-    shortest = min(device.finger_um for device in devices)
-    inset = (finger - shortest) / 2
     band_margin = 0.2
     band_gap = 0.4
-    band = (shortest - 2 * band_margin - band_gap) / 2
-    source_band = (inset + band_margin, inset + band_margin + band)
-    drain_band = (finger - inset - band_margin - band, finger - inset - band_margin)
+    band = (finger - 2 * band_margin - band_gap) / 2
+    source_band = (band_margin, band_margin + band)
+    drain_band = (finger - band_margin - band, finger - band_margin)
 
     # ROW
-    # centre every unit on one axis, so that the legs of 7 and 6.72 um share the centroid in y too
     row_width = sum(box[2] - box[0] for box in (_active(layout, device) for device in devices))
     row_width += (len(devices) - 1) * params.unit_gap_um
     placed = []
     x = round(-row_width / 2, 6)
     for device in devices:
-        unit = place_mos(cell, device, x, round((finger - device.finger_um) / 2, 6))
+        unit = place_mos(cell, device, x, 0.0)
         placed.append(unit)
         x = unit.active_right + params.unit_gap_um
     units = placed[1:-1]
@@ -189,97 +186,69 @@ def build(params, layout=None):
 
     # SOURCES
     for unit in placed:
-        for strip in unit.strips:
-            _strip_metal(cell, strip, unit.bottom, unit.top, strip_width)
         for strip in unit.strips if unit.device.drain == "VSS" else unit.sources():
+            _strip_metal(cell, strip, unit.bottom, unit.top, strip_width)
             centre = (strip[0] + strip[1]) / 2
             draw.cut_array(cell, "Via1", centre - strip_width / 2, source_band[0], centre + strip_width / 2,
                            source_band[1], 0.01, via_enclosure)
 
     # DRAINS
+    stub_width = params.stub_um()
     stubs = []
     for unit in units:
         for strip in unit.drains():
+            _strip_metal(cell, strip, unit.bottom, unit.top, drain_width)
             centre = (strip[0] + strip[1]) / 2
-            draw.cut_array(cell, "Via1", centre - strip_width / 2, drain_band[0], centre + strip_width / 2,
+            draw.cut_array(cell, "Via1", centre - drain_width / 2, drain_band[0], centre + drain_width / 2,
                            drain_band[1], 0.01, via_enclosure)
         draw.box(cell, "Metal2.drawing", unit.left - 0.1, drain_band[0], unit.right + 0.1, drain_band[1])
-        leg = unit.device.drain[1:]
-        width = params.stub_um(leg)
         centre = (unit.left + unit.right) / 2
-        stub = (centre - width / 2, centre + width / 2)
+        stub = (centre - stub_width / 2, centre + stub_width / 2)
         draw.box(cell, "Metal3.drawing", stub[0], drain_band[0], stub[1], drain_band[1])
         for cut in ("Via2", "Via3"):
             draw.cut_array(cell, cut, stub[0], drain_band[0], stub[1], drain_band[1], 0.05, 0.05)
-        stubs.append((leg, stub))
+        stubs.append(stub)
 
     # GATES
     gate_bars = [_gate_bar(cell, unit, poly_bottom, bar_bottom) for unit in placed]
     nbias = (gate_bars[1][0], gate_bars[1][1], gate_bars[-2][2], gate_bars[-2][3])
     draw.box(cell, "Metal1.drawing", *nbias)
 
-    # SWITCH STACK
-    y = nbias[3] + SPINE_GAP_UM
-    spines = {}
-    stack = {}
-    tails = []
-    for lower, upper in SWITCH_PAIRS:
-        width = params.spine_um(params.leg_ma(lower))
-        spines[lower] = (y, y + width)
-        stack[lower] = _switch(cell, switches[lower], y + width + DEVICE_GAP_UM, True)
-        y = stack[lower].top + DEVICE_GAP_UM
-        width = params.spine_um(params.leg_ma(lower) + params.leg_ma(upper))
-        tail = (y, y + width)
-        stack[upper] = _switch(cell, switches[upper], y + width + DEVICE_GAP_UM, False)
-        tails.append((tail, (stack[lower], stack[upper])))
-        y = stack[upper].top + DEVICE_GAP_UM
-        width = params.spine_um(params.leg_ma(upper))
-        spines[upper] = (y, y + width)
-        y += width + SPINE_GAP_UM
-    stack_top = y - SPINE_GAP_UM
+    # SWITCH
+    spine_width = params.spine_um()
+    da_spine = (nbias[3] + SPINE_GAP_UM, nbias[3] + SPINE_GAP_UM + spine_width)
+    switch = _switch(cell, mirror.switch(), da_spine[1] + DEVICE_GAP_UM)
+    tail_spine = (switch.top + DEVICE_GAP_UM, switch.top + DEVICE_GAP_UM + spine_width)
 
-    # LEG SPINES
-    for leg, switch in stack.items():
-        low, high = spines[leg]
-        _comb(cell, switch, "leg", spines[leg])
-        bars = [centre for centre, _, _ in switch.bars["leg"]]
-        draw.box(cell, "Metal3.drawing", min(bars) - BAR_UM / 2, low, max(bars) + BAR_UM / 2, high)
-    for leg, stub in stubs:
-        low, high = spines[leg]
-        draw.box(cell, "Metal4.drawing", stub[0], drain_band[0], stub[1], high)
-        draw.cut_array(cell, "Via3", stub[0], low, stub[1], high, 0.05, 0.05)
+    # DA
+    _comb(cell, switch.bars["DA"], da_spine, params.bar_um(len(switch.bars["DA"])))
+    for stub in stubs:
+        draw.box(cell, "Metal4.drawing", stub[0], drain_band[0], stub[1], da_spine[1])
+        draw.cut_array(cell, "Via3", stub[0], da_spine[0], stub[1], da_spine[1], 0.05, 0.05)
 
     # TAIL
-    widest = max(switch.half for switch in stack.values())
-    trunk_left = widest + 1.0
-    trunk_right = trunk_left + params.tail_width_um()
-    for (low, high), pair in tails:
-        for switch in pair:
-            _comb(cell, switch, "TAIL", (low, high))
-        left = min(centre for switch in pair for centre, _, _ in switch.bars["TAIL"]) - BAR_UM / 2
-        draw.box(cell, "Metal3.drawing", left, low, trunk_right, high)
-        draw.cut_array(cell, "Via3", trunk_left, low, trunk_right, high, 0.05, 0.05)
-    trunk = (trunk_left, tails[0][0][0], trunk_right, tails[-1][0][1])
+    _comb(cell, switch.bars["TAIL"], tail_spine, params.bar_um(len(switch.bars["TAIL"])))
+    trunk_left = switch.half + 1.0
+    trunk = (trunk_left, tail_spine[0], trunk_left + params.tail_width_um(), tail_spine[1])
+    draw.box(cell, "Metal3.drawing", switch.bars["TAIL"][-1][0], tail_spine[0], trunk[2], tail_spine[1])
+    draw.cut_array(cell, "Via3", *trunk, 0.05, 0.05)
     draw.box(cell, "Metal4.drawing", *trunk)
 
-    # SWITCH GATES
-    pin_x = -(widest + 1.2)
-    gate_pins = {}
-    for leg, switch in stack.items():
-        low, high = switch.gate_line
-        draw.box(cell, "Metal1.drawing", pin_x - PIN_UM / 2, low, switch.half + 0.46, high)
-        pad = (pin_x - PIN_UM / 2, low, pin_x + PIN_UM / 2, high)
-        draw.box(cell, "Metal2.drawing", *pad)
-        draw.cut_array(cell, "Via1", *pad, 0.05, 0.05)
-        gate_pins[switch.device.gate] = pad
+    # EN
+    pin_x = -(switch.half + 1.2)
+    low, high = switch.gate_line
+    draw.box(cell, "Metal1.drawing", pin_x - PIN_UM / 2, low, switch.half + 0.46, high)
+    enable = (pin_x - PIN_UM / 2, low, pin_x + PIN_UM / 2, high)
+    draw.box(cell, "Metal2.drawing", *enable)
+    draw.cut_array(cell, "Via1", *enable, 0.05, 0.05)
 
     # GUARD RING
     margin = params.ring_margin_um
     ring = params.ring_width_um
-    inner_left = min(pin_x - PIN_UM / 2, placed[0].active_left) - margin
-    inner_right = trunk_right + margin
+    inner_left = min(enable[0], placed[0].active_left) - margin
+    inner_right = trunk[2] + margin
     inner_bottom = -tech.rule("Gat_c") - margin
-    inner_top = stack_top + margin
+    inner_top = tail_spine[1] + margin
     outer = (inner_left - ring, inner_bottom - ring, inner_right + ring, inner_top + ring)
     draw.tap_ring(cell, *outer, ring)
 
@@ -301,8 +270,7 @@ def build(params, layout=None):
     draw.box(cell, "Metal2.drawing", *pad)
     draw.cut_array(cell, "Via1", *pad, 0.05, 0.05)
     draw.label(cell, "Metal2", "NBIAS", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, pad)
-    for net, pad in gate_pins.items():
-        draw.label(cell, "Metal2", net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, pad)
+    draw.label(cell, "Metal2", "EN", pin_x, (low + high) / 2, enable)
     draw.label(cell, "Metal2", "VSS", rail[0] + 1.0, (rail[1] + rail[3]) / 2,
                (rail[0], rail[1], rail[0] + 2.0, rail[3]))
     return layout, cell, placed

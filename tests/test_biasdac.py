@@ -3,7 +3,7 @@ import pytest
 from tankcells import biasdac, build, inventory, netlist
 
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
-MOS_BUDGET = 18
+MOS_BUDGET = 24
 
 
 @pytest.fixture(scope="module")
@@ -24,10 +24,15 @@ def test_placed_transistors_equal_netlisted(built):
     assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_transistors(listed))
 
 
-def test_placed_resistor_equals_netlisted(built):
+def test_placed_resistors_equal_netlisted(built):
     _, cell, listed = built
     netlisted = [(l_um, w_um) for _, model, w_um, l_um, _ in listed if model == "rppd"]
-    assert inventory.placed_resistors(cell) == netlisted == [(5.0, 2.0)]
+    assert sorted(inventory.placed_resistors(cell)) == sorted(netlisted)
+    assert sorted(netlisted) == [(14.5, 0.5)] * 13 + [(29.0, 0.5)]
+
+
+def test_built_netlist_is_the_committed_one(params):
+    assert build.biasdac_netlist(params) == open("netlist/biasdac.spice").read()
 
 
 def test_missing_device_is_seen(built, params):
@@ -57,3 +62,19 @@ def test_dummies_close_the_row(params):
     row = sorted((unit.left, unit.device) for unit in placed.values() if unit.device.l_um == params.l_um)
     ends = (row[0][1], row[-1][1])
     assert all(device.drain == device.gate == device.source == device.bulk == "VSS" for device in ends)
+
+
+# DAC
+def test_dac_top_node_under_the_beta_sources(params):
+    sources = {device.source for device in params.core() if device.name.startswith("MK")}
+    assert sources == {"SK"}
+    assert {resistor.plus for resistor in params.resistors()} == {"SK"}
+
+
+def test_ports_carry_the_code(params):
+    assert params.ports() == ("EN", "BIAS[2]", "BIAS[1]", "BIAS[0]", "NBIAS", "VDD", "VSS")
+
+
+def test_pmos_fingers_split_the_width(params):
+    pmos = [device for device in params.core() if device.model == "sg13_lv_pmos"]
+    assert [(device.finger_um, device.fingers) for device in pmos] == [(20.0, 2)] * 2

@@ -1,7 +1,9 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
-from tankcells import bias, build, inventory, mirror, netlist, sizing, tech
+from tankcells import build, inventory, mirror, netlist, sizing, tech
 
 MODELS = {"sg13_lv_nmos": 4}
 
@@ -27,6 +29,12 @@ def row(params):
     return placed
 
 
+@pytest.fixture(scope="module")
+def switch(params):
+    layout = tech.new_layout()
+    return mirror._switch(layout.create_cell("switch"), params.devices.switch(), 0.0)
+
+
 def placed_in(folder):
     tech.load_pcells()
     layout = db.Layout()
@@ -46,7 +54,7 @@ def test_built_netlist_is_the_committed_one(built):
 
 def test_missing_device_is_seen(built):
     text = (built / "mirror.spice").read_text()
-    shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMB0_1"))
+    shorter = "\n".join(line for line in text.splitlines() if not line.startswith("XMA_5 "))
     listed = netlist.read_devices(shorter, "mirror", MODELS)
     assert sorted(placed_in(built)) != sorted(inventory.netlisted_devices(listed))
 
@@ -58,44 +66,56 @@ def test_bias_cells_stay_in_the_instance_budget(built):
     assert fingers + sum(device.fingers for device in reference.transistors()) <= BIAS_INSTANCE_BUDGET
 
 
-# COMMON CENTROID
-def test_each_leg_shares_the_row_centroid(params, row):
-    centre = (row[0].left + row[-1].right) / 2
-    axis = (row[0].bottom + row[0].top) / 2
-    for leg, _, units, _ in params.devices.legs():
-        mine = [unit for unit in row if unit.device.drain == f"D{leg}"]
-        assert len(mine) == units
-        assert sum((unit.left + unit.right) / 2 for unit in mine) / units == pytest.approx(centre, abs=1e-3)
-        assert all((unit.bottom + unit.top) / 2 == pytest.approx(axis, abs=1e-3) for unit in mine)
-
-
-def test_row_follows_the_pattern(row):
-    assert tuple(unit.device.drain[1:] for unit in row[1:-1]) == bias.MIRROR_PATTERN
-
-
-def test_dummies_close_the_row(row):
+# ROW
+def test_row_is_the_units_between_two_dummies(params, row):
     first, *units, last = row
     for dummy in (first, last):
         assert dummy.device.drain == dummy.device.gate == dummy.device.source == dummy.device.bulk == "VSS"
         assert dummy.device.fingers == 1
-    assert first.right < min(unit.left for unit in units)
-    assert last.left > max(unit.right for unit in units)
-    assert all(unit.device.drain != "VSS" for unit in units)
+    assert [unit.device for unit in units] == params.devices.units_list()
+    assert all(left.active_right < right.active_left for left, right in zip(row, row[1:]))
+
+
+def test_every_unit_sits_on_one_axis(row):
+    axis = (row[0].bottom + row[0].top) / 2
+    assert all((unit.bottom + unit.top) / 2 == pytest.approx(axis, abs=1e-3) for unit in row)
+    units = row[1:-1]
+    centre = (row[0].left + row[-1].right) / 2
+    assert sum((unit.left + unit.right) / 2 for unit in units) / len(units) == pytest.approx(centre, abs=1e-3)
 
 
 # CURRENT DENSITY
-def test_legs_share_the_largest_tail(params):
+def wires(params, switch):
+    """Each wire as its metal, width and current."""
+    bars = min(len(switch.bars["DA"]), len(switch.bars["TAIL"]))
+    return {
+        "tail trunk": ("Metal4", params.tail_width_um(), params.tail_ma),
+        "vss rail": ("Metal2", params.vss_width_um(), params.tail_ma),
+        "spine": ("Metal3", params.spine_um(), params.tail_ma),
+        "drain stub": ("Metal4", params.stub_um(), params.tail_ma / params.devices.units),
+        "drain strip": ("Metal1", params.drain_strip_um(), params.drain_strip_ma()),
+        "switch bar": ("Metal3", params.bar_um(bars), params.tail_ma / bars),
+    }
+
+
+def test_tail_is_the_largest(params):
     sized = sizing.size(sizing.load("design/hbvco.toml"))
     assert params.tail_ma == pytest.approx(sized.tail_top_ma, abs=1e-3)
-    legs = [leg for leg, _, _, _ in params.devices.legs()]
-    assert sum(params.leg_ma(leg) for leg in legs) == pytest.approx(params.tail_ma)
-    # leg widths 56, 13.44, 26.88 and 53.76 um
-    assert params.leg_ma("A") == pytest.approx(params.tail_ma * 56 / 150.08)
-    assert params.leg_ma("B2") == pytest.approx(params.tail_ma * 53.76 / 150.08)
 
 
-def test_wires_carry_their_current(params):
-    assert params.tail_width_um() >= params.tail_ma / 2.0
-    assert params.vss_width_um() >= params.tail_ma / 2.0
-    assert params.spine_um(params.leg_ma("A")) >= params.leg_ma("A") / 2.0
-    assert params.stub_um("A") >= params.leg_ma("A") / 4 / 2.0
+def test_drain_strip_carries_two_fingers(params):
+    assert params.drain_strip_ma() == pytest.approx(params.tail_ma * 2 / 16)
+
+
+@pytest.mark.parametrize("wire", ["tail trunk", "vss rail", "spine", "drain stub", "drain strip", "switch bar"])
+def test_wires_carry_their_current(params, switch, wire):
+    metal, width, current = wires(params, switch)[wire]
+    assert width * tech.CURRENT_MA_PER_UM[metal] >= current
+
+    past = (width * tech.CURRENT_MA_PER_UM[metal] + 0.01) / current
+    heavier = dataclasses.replace(params, tail_ma=params.tail_ma * past)
+    _, wider, more = wires(heavier, switch)[wire]
+    assert more > width * tech.CURRENT_MA_PER_UM[metal]
+    assert wider > width
+    # float round-off of the scaled tail
+    assert wider * tech.CURRENT_MA_PER_UM[metal] >= more - 1e-9

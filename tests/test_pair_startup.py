@@ -6,7 +6,7 @@ import pytest
 from tankcells import corners, sizing, startup
 
 CORNERS = ("tt", "ss", "ff")
-MIRROR = "Xmirror tail nbias en bias2 bias1 bias0 0 mirror\n"
+MIRROR = "Xmirror tail nbias en 0 mirror\n"
 IDEAL_TAIL = "Itail tail 0 PWL(0 0 {ten} 0 {ten+10p} {itail})\n.param itail=1m\n"
 
 # SG13G2 Process Specification, section 2.1

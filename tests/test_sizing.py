@@ -590,6 +590,10 @@ def tail_rows(lines):
     return [(corner, int(code), float(value)) for corner, code, value in (line.split(",") for line in lines[2:])]
 
 
+def tail_of(lines, corner, code):
+    return next(value for name, number, value in tail_rows(lines) if (name, number) == (corner, code))
+
+
 def swap_tails(lines, corner, first, second):
     tails = {code: value for name, code, value in tail_rows(lines) if name == corner}
     return set_tail(set_tail(lines, corner, first, tails[second]), corner, second, tails[first])
@@ -636,13 +640,14 @@ def test_tail_window_edges(tmp_path, corner, code, value, accepted):
 
 def test_tail_in_amperes_refused(params, tmp_path):
     params["bias"]["tail_table"] = str(tail_case(tmp_path, in_amperes))
-    refused(params, "tail of 0.001909 mA", "outside")
+    first = tail_of(in_amperes(Path("design/tail_ma.csv").read_text().splitlines()), "tt", 0)
+    refused(params, f"tail of {first:g} mA", "outside")
 
 
 @pytest.mark.parametrize("edit, words", [
     (lambda lines: swap_tails(lines, "tt", 0, 1), "tt code 1"),
     (lambda lines: swap_tails(lines, "ff", 6, 7), "ff code 7"),
-    (lambda lines: set_tail(lines, "ss", 4, "3.1179"), "ss code 4"),
+    (lambda lines: set_tail(lines, "ss", 4, tail_of(lines, "ss", 3)), "ss code 4"),
     (lambda lines: set_tail(lines, "ss", 7, "1.5"), "ss code 7"),
 ], ids=["first pair swapped", "last pair swapped", "pair equal", "code 7 below code 0"])
 def test_falling_tail_refused(params, tmp_path, edit, words):

@@ -11,6 +11,10 @@ def committed_tails(corner):
     return [float(line.split(",")[2]) for line in lines if line.startswith(f"{corner},")]
 
 
+def code_line(code, value):
+    return f"code_{code}_ma = {value:.5e}"
+
+
 def bench_output(tails):
     return "\n".join(f"code_{code}_ma = {value:.5e}" for code, value in enumerate(tails)) + "\n"
 
@@ -63,17 +67,16 @@ def test_tail_window_edges(bench, code, value, accepted):
         refused(bench, output, f"tail of {value:g} mA at tt code {code}", "outside the 0.1 to 100 mA")
 
 
-@pytest.mark.parametrize("value, words", [
-    ("nan", "tail of nan mA at tt code 3"),
-    ("-3.27510e+00", "tail of -3.2751 mA at tt code 3"),
-])
-def test_tail_not_a_current_refused(bench, value, words):
-    output = bench_output(committed_tails("tt")).replace("code_3_ma = 3.27510e+00", f"code_3_ma = {value}")
-    refused(bench, output, words)
+@pytest.mark.parametrize("value", [float("nan"), -committed_tails("tt")[3]])
+def test_tail_not_a_current_refused(bench, value):
+    tails = committed_tails("tt")
+    output = bench_output(tails).replace(code_line(3, tails[3]), code_line(3, value))
+    refused(bench, output, f"tail of {float(f'{value:.5e}'):g} mA at tt code 3")
 
 
 def test_tail_in_amperes_refused(bench):
-    refused(bench, bench_output([value / 1e3 for value in committed_tails("tt")]), "tail of 0.001909 mA")
+    in_amperes = [value / 1e3 for value in committed_tails("tt")]
+    refused(bench, bench_output(in_amperes), f"tail of {float(f'{in_amperes[0]:.5e}'):g} mA")
 
 
 @pytest.mark.parametrize("edit, code", [
@@ -102,12 +105,14 @@ def test_code_printed_twice_refused(bench, repeat, first):
 ])
 def test_garbled_output_refused(bench, output, words):
     if output:
-        output = bench_output(committed_tails("tt")).replace("code_3_ma = 3.27510e+00", output)
+        tails = committed_tails("tt")
+        output = bench_output(tails).replace(code_line(3, tails[3]), output)
     refused(bench, output, words)
 
 
 def test_missing_code_refused(bench):
-    output = bench_output(committed_tails("tt")).replace("code_5_ma = 4.18630e+00\n", "")
+    tails = committed_tails("tt")
+    output = bench_output(tails).replace(code_line(5, tails[5]) + "\n", "")
     refused(bench, output, "printed codes [0, 1, 2, 3, 4, 6, 7] at tt")
 
 
