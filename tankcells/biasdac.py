@@ -163,6 +163,9 @@ def build(params, layout=None):
     if params.beta_fingers != len(beta_names):
         raise sizing.SizingError(f"bias.beta_fingers is {params.beta_fingers}, the biasdac row holds "
                                  f"{len(beta_names)}")
+    if params.pmos_fingers % 2:
+        raise sizing.SizingError(f"bias.pmos_fingers is {params.pmos_fingers}, the pair is drawn with its sources "
+                                 f"on the outer strips, which needs an even count")
     cell = layout.create_cell("biasdac")
     devices = {device.name: device for device in params.transistors()}
     ring_bottom = -RING_MARGIN_UM

@@ -1,6 +1,8 @@
+import dataclasses
+
 import pytest
 
-from tankcells import biasdac, build, inventory, netlist
+from tankcells import biasdac, build, inventory, netlist, sizing
 
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 MOS_BUDGET = 24
@@ -78,3 +80,9 @@ def test_ports_carry_the_code(params):
 def test_pmos_fingers_split_the_width(params):
     pmos = [device for device in params.core() if device.model == "sg13_lv_pmos"]
     assert [(device.finger_um, device.fingers) for device in pmos] == [(20.0, 2)] * 2
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_odd_pmos_fingers_refused(params, fingers):
+    with pytest.raises(sizing.SizingError, match="even"):
+        biasdac.build(dataclasses.replace(params, pmos_fingers=fingers))
