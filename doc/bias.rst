@@ -260,7 +260,7 @@ The sizing takes the pair's gm at ss at the bottom limit of the band, 442 ohm, w
 Code table
 ----------
 
-``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side.
+``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. We ran it on the committed netlists of this change. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.56 V at the most (ff, band top, BIAS 7, against 1.46 V with the earlier tail, whose BIAS 7 was 3% lower). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere.
 
 Weak points
 -----------

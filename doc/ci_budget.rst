@@ -40,7 +40,7 @@ Magic extracts 24 MOS instances from ``biasdac`` and 22 from ``mirror``, 46 toge
 Stand-in start-up deck
 ----------------------
 
-The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 36 + 11 devices, 14 of them rppd) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2251 s of user time and 8.4 minutes of wall time on 5 jobs.
+The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (6 + 36 + 11 devices, 14 of them rppd) runs 100 ns at 1 ps steps. One run at tt took 58 to 67 s of user time in two runs while other work shared the machine. ``tests/test_pair_startup.py`` runs six such decks and six with an ideal tail, which take about 2 minutes of wall time on 8 cores. The code table, ``python3 -m tankcells.codes``, runs 48 of them outside CI. For the code table in the repository it took 2445 s of user time and 12.0 minutes of wall time on 4 jobs, while the Kvco study shared the machine.
 
 Varactor
 --------
