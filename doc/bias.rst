@@ -19,7 +19,7 @@ We sized the cells from schematic runs at tt, ss and ff with scratch decks of th
 - One 20 um PMOS finger needed 0.76 V source to gate at ss, 85 C and 0.22 mA, which left the beta devices about 0.19 V drain to source at BIAS 7, out of saturation. Two fingers of 20 um need 0.66 V. One finger of 40 um needs 0.83 V, since the kit's model gives a wide single finger less current per um. With a base of 6 units and 1 x 30 um segments, one 40 um finger gave a range of 2.57 at ss and a last step of 6.9%, and two fingers of 20 um gave 2.97 and 10.6%.
 - The ratio is a count of fingers of one width and length, since the kit's model gives a wide finger more current per um than a narrow one (case B1).
 
-Magic extracts 24 MOS instances from ``biasdac`` (22 devices, the PMOS pair's second fingers, and 2 dummies, with 4 DAC switches among the devices) and 22 from ``mirror`` (16 tail fingers, 2 dummies and 4 switch fingers), 46 together against the budget of 50. ``biasdac`` also holds 15 rppd segments.
+Magic extracts 24 MOS instances from ``biasdac`` (22 devices, two of them dummies and four of them DAC switches, and the PMOS pair's two second fingers) and 22 from ``mirror`` (16 tail fingers, 2 dummies and 4 switch fingers), 46 together against the budget of 50. ``biasdac`` also holds 15 rppd segments.
 
 Ports
 -----
@@ -72,7 +72,7 @@ The locked corners take no parameters, so signoff cannot hold TAIL at each corne
 Results
 -------
 
-Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run signoff/hbvco.toml --only drc,lvs,pex,rebuilt,spec`` on the work tree of this change, before its commit. Every bias row passed.
+Signoff ran the bench on the extracted cells at tt, ss and ff in ``signoff run signoff/hbvco.toml`` of ``.ci/run`` on a fresh clone at commit 514bfc6. Every bias row passed.
 
 .. list-table:: Tail (mA) after extraction
    :header-rows: 1
@@ -260,7 +260,7 @@ The sizing takes the pair's gm at ss at the bottom limit of the band, 442 ohm, w
 Code table
 ----------
 
-``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. We ran it on the committed netlists of this change. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.56 V at the most (ff, band top, BIAS 7, against 1.46 V with the earlier tail, whose BIAS 7 was 3% lower). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere.
+``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. We ran it on the committed netlists of this change. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.56 V at the most (ff, band top, BIAS 7, against 1.46 V with the earlier tail, whose BIAS 7 was 3% lower). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere. The deck runs the pair on the kit's default quasi-static MOS model (``rfmode=0``), as every tank deck still does, so these swings hold no channel or gate resistance of the pair (finding 30, open).
 
 Weak points
 -----------
