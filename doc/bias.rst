@@ -240,7 +240,11 @@ Sizing and tables that follow
 
 ``python3 -m tankcells.tail`` wrote ``design/tail_ma.csv`` from the same bench on the committed schematic netlists, each corner at its own mean tail node, and ``python3 -m tankcells.sizing`` rewrote the sizing report from it. BIAS 4 now gives 3.66 mA at all three corners, against 3.55 to 3.73 mA before, and the largest tail at BIAS 7 rose from 5.10 to 5.34 mA. The pair's and the mirror's wires are sized for the largest tail and grew with it.
 
-The code table of the pair (``doc/bias_codes.rst``) and the Kvco study (``doc/kvco_study.rst``) were run again with the new cells, and their generators wrote both notes.
+The code table of the pair (``doc/bias_codes.rst``) and the Kvco study (``doc/kvco_study.rst``) were run again with the new cells, and their generators wrote both notes. What moved:
+
+- The pair's largest voltage at BIAS 7 rose from 1.46 to 1.56 V (ff, band top), still within the rating at every code.
+- In the Kvco study's code table, which takes the worst of the pair, the varactor gates and the capbank switches, the highest code within the rating at the band top fell from 6 to 5 at ff. It stays 6 at tt and 7 at ss. BIAS 4 stays within the rating everywhere, at 1.573 V at the most.
+- The local Kvco stays between 121 and 358 MHz/V, the extracted band top at ss moved from 5352.8 to 5349.0 MHz, and the varactor table moved by under 1 fF, which leaves the capbank unit at 1.920 um.
 
 Pair with the real tail
 -----------------------

@@ -39,31 +39,33 @@ The gate time constant is each group's resistor times its coupling and its varac
 Results
 -------
 
-* Every one of the 192 local slopes of the study lies between 121 and 358 MHz/V, inside the aim of 110 to 360 MHz/V. The lowest is at ff, code 127, 0.2 to 0.3 V, the highest at ff, code 0, 0.6 to 0.7 V. There is no miss to list.
+The figures below come from ``make kvco-study`` run again on the committed netlists with the rppd DAC reference of the bias note, whose tail at BIAS 4 is 3.66 mA at every corner (3.55 to 3.73 mA before). The decks run every MOS on the kit's default quasi-static model (``rfmode=0``), so none of them sees the varactor's channel and gate resistance (finding 30, open).
+
+* Every one of the 192 local slopes of the study lies between 121 and 358 MHz/V, inside the aim of 110 to 360 MHz/V. The lowest is at ff, code 63, 0.2 to 0.3 V, the highest at ff, code 0, 0.6 to 0.7 V. There is no miss to list.
 * The ramp and the steps agree within 1.9% at every step.
-* The small-amplitude frequency lies 0.21% above the .ac resonance. The small-signal mean Kvco at code 0 at tt, 463.8 MHz/V, is 1.67 times the large-signal mean of 277.2 MHz/V, both positive. (f/2C) dC/dV from the .ac capacitance gives the small-signal figure within 0.1%.
-* At BIAS 4 the largest voltage of any device is the gate-to-well voltage of the WA groups at ff and VCTRL 0.2 V, 1.570 V, within the 1.65 V of the SG13G2 Process Specification, section 2.1. The pair reaches 1.405 V and the capbank switches 1.292 V.
-* At the band top the highest BIAS code within the rating is 6 at tt and ff and 7 at ss, from the worst of the pair, the varactor gates and the capbank switches at VCTRL 0.2 and 1.0 V.
+* The small-amplitude frequency lies 0.21% above the .ac resonance. The small-signal mean Kvco at code 0 at tt, 463.8 MHz/V, is 1.66 times the large-signal mean of 278.6 MHz/V, both positive. (f/2C) dC/dV from the .ac capacitance gives the small-signal figure within 0.1%.
+* At BIAS 4 the largest voltage of any device is the gate-to-well voltage of the WA groups at ff and VCTRL 0.2 V, 1.573 V, within the 1.65 V of the SG13G2 Process Specification, section 2.1. The pair reaches 1.410 V and the capbank switches 1.292 V.
+* At the band top the highest BIAS code within the rating is 6 at tt, 7 at ss and 5 at ff, from the worst of the pair, the varactor gates and the capbank switches at VCTRL 0.2 and 1.0 V. With the earlier tail ff reached 6. The DAC's BIAS 6 and 7 give 2 to 3% more tail at ff than the earlier mirror legs, and BIAS 6 reaches 1.68 V there.
 
 Budget
 ------
 
-On the committed netlists the band top at ss reaches 5765 MHz, far above the aim of 5460.7 MHz. The schematic netlists hold no wiring, and the extracted cells tell another story. With every cell taken from signoff's pex run at commit 5ee85c8, at the high parasitic estimate:
+On the committed netlists the band top at ss reaches 5760 MHz, far above the aim of 5460.7 MHz. The schematic netlists hold no wiring, and the extracted cells tell another story. With every cell taken from signoff's pex run on the cells of commit 514bfc6, at the high parasitic estimate:
 
 ===================================  ==============
 Code 0 at 1.0 V, ss                  Extracted
 ===================================  ==============
-frequency                            5352.8 MHz
-tank capacitance                     1040.1 fF
+frequency                            5349.0 MHz
+tank capacitance                     1041.5 fF
 allowed for the aim of 5460.7 MHz    999.4 fF
-varactor                             126.7 fF
+varactor                             127.3 fF
 capbank                              294.1 fF
-pair, stand-in and leads             619.3 fF
+pair, stand-in and leads             620.2 fF
 ===================================  ==============
 
-coverage_top falls short. Code 0 at 1.0 V at ss reaches 5352.8 MHz, 27 MHz under the specification's 5380 MHz and 108 MHz under the aim with the model margin, 41 fF too much capacitance. The band bottom is far inside its aim at 4351.3 MHz at ff. The sizing assumed 60 fF of varactor at code 0, while the study measures 116.6 fF at tt on the committed netlist and 126.7 fF at ss on the extracted cell. The sizing keeps the 60 fF, since the measured figure leaves no padding at the high estimate and the sizing refuses that (case V3, a listed miss).
+coverage_top falls short. Code 0 at 1.0 V at ss reaches 5349.0 MHz, 31 MHz under the specification's 5380 MHz and 112 MHz under the aim with the model margin, 42 fF too much capacitance. The band bottom is far inside its aim at 4352.1 MHz at ff. With the earlier tail the same run gave 5352.8 and 4351.3 MHz at commit 5ee85c8. The sizing assumed 60 fF of varactor at code 0, while the study measures 116.3 fF at tt on the committed netlist and 127.3 fF at ss on the extracted cell. The sizing keeps the 60 fF, since the measured figure leaves no padding at the high estimate and the sizing refuses that (case V3, a listed miss).
 
-The extracted tank also has less Kvco. Its mean from 0.2 to 1.0 V is 218.5 MHz/V at code 0 at ss against 274.0 on the committed netlists, and 196.7 against 223.4 at code 255 at ff. The step of 0.9 to 1.0 V at code 0 at ss reads 142 MHz/V extracted against 172 on the committed netlists.
+The extracted tank also has less Kvco. Its mean from 0.2 to 1.0 V is 216.3 MHz/V at code 0 at ss against 270.5 on the committed netlists, and 197.2 against 223.9 at code 255 at ff. The step of 0.9 to 1.0 V at code 0 at ss read 142 MHz/V extracted against 172 on the committed netlists in the run at commit 5ee85c8 (167 on the committed netlists now, the extracted step not run again).
 
 Attempts
 --------
@@ -102,18 +104,18 @@ The next attempt switches the low-code groups out of the tank and re-centres the
 FM terms
 --------
 
-At the code nearest 5.0 GHz, code 119 at tt, groups A to D follow VCTRL. Each group has one gate resistor on each side.
+At the code nearest 5.0 GHz, code 120 at tt, groups A to D follow VCTRL. Each group has one gate resistor on each side.
 
 =====  =================  =================  =====================================
 Group  Gate resistor      Sensitivity        Shared bias node
 =====  =================  =================  =====================================
-A      6.2 kOhm           204.8 MHz/V        VCTRL, with B
-B      12.3 kOhm          57.2 MHz/V         VCTRL, with A, and well WB
-C      36.7 kOhm          30.5 MHz/V         V6 behind the transmission gate, with D
+A      6.2 kOhm           207.2 MHz/V        VCTRL, with B
+B      12.3 kOhm          57.6 MHz/V         VCTRL, with A, and well WB
+C      36.7 kOhm          30.9 MHz/V         V6 behind the transmission gate, with D
 D      48.9 kOhm          8.5 MHz/V          V6, with C, and well WB
 =====  =================  =================  =====================================
 
-WB moves the frequency by -44.8 MHz/V through the wells of B, D and F. Its divider has about 16.7 kOhm of source resistance, and its decoupling filters nothing at 1 MHz.
+WB moves the frequency by -45.3 MHz/V through the wells of B, D and F. Its divider has about 16.7 kOhm of source resistance, and its decoupling filters nothing at 1 MHz.
 
 Limits
 ------
@@ -122,7 +124,7 @@ Limits
 * The stand-in for the pads, routing, buffers and divider is ideal and sets the amplitude through its loss.
 * The crossings of process, supply and temperature are not run.
 * The gate poly resistance of the varactor fingers is not in the netlists.
-* The band bottom at the low parasitic estimate ran on the committed netlists only, where it misses the aim at 4689 MHz. The extracted cells add about 120 fF there, which is not run.
+* The band bottom at the low parasitic estimate ran on the committed netlists only, where it misses the aim at 4691 MHz. The extracted cells add about 120 fF there, which is not run.
 
 Report
 ------
