@@ -121,7 +121,7 @@ def build(params, layout=None, labels=True):
 
     # RESISTORS
     # bottom pads centred on y = 0
-    pads = {"top": [], "bottom": []}
+    bottom_pads = []
     pad_y = 0.28
     x = LEFT_MARGIN_UM
     drops = []
@@ -130,21 +130,21 @@ def build(params, layout=None, labels=True):
         resistor = resistors[name][taken[name]]
         taken[name] += 1
         low, high = place_rppd(cell, resistor, x, pad_y)
-        pads["bottom"].append(low)
+        bottom_pads.append(low)
         drops.append((name, high))
         x = round(x + RESISTOR_PITCH_UM, 6)
     half = None
     if params.has_half():
         resistor = next(r for r in params.resistors() if r.segments == 2)
-        left_pad, right_pad, link = place_rppd(cell, resistor, x, pad_y)
-        pads["bottom"].append(left_pad)
+        left_pad, right_pad, _ = place_rppd(cell, resistor, x, pad_y)
+        bottom_pads.append(left_pad)
         half = right_pad
     top_pad = drops[0][1]
 
     # SK BAR
-    bar = (LEFT_MARGIN_UM - 0.3, -BAR_UM / 2, pads["bottom"][-1][2] + 0.1, BAR_UM / 2)
+    bar = (LEFT_MARGIN_UM - 0.3, -BAR_UM / 2, bottom_pads[-1][2] + 0.1, BAR_UM / 2)
     draw.box(cell, "Metal2.drawing", *bar)
-    for pad in pads["bottom"]:
+    for pad in bottom_pads:
         draw.cut_array(cell, "Via1", pad[0], pad[1], pad[2], pad[3], 0.05, 0.05)
 
     # TRACKS
@@ -169,7 +169,6 @@ def build(params, layout=None, labels=True):
     vss_x = LEFT_MARGIN_UM + widest + 1.0
     y = max(high for _, high in tracks.values()) + SWITCH_GAP_UM
     gate_pads = {}
-    columns = {}
     column_x = LEFT_MARGIN_UM + 1.0
     for (name, gate, _), device in zip(params.branches(), switches):
         unit = place_turned(cell, device, LEFT_MARGIN_UM, y)
@@ -190,7 +189,6 @@ def build(params, layout=None, labels=True):
         draw.box(cell, "Metal3.drawing", column_x - COLUMN_UM / 2, (low + high) / 2, column_x + COLUMN_UM / 2,
                  drain_y)
         spans[name].append(column_x)
-        columns[name] = column_x
         column_x += 1.0
         y = unit.top + SWITCH_GAP_UM
     top = y - SWITCH_GAP_UM

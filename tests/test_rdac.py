@@ -132,3 +132,18 @@ def test_base_twice_too_large_leaves_the_law(params):
     tails = committed_tails("tt")
     doubled = rdac.RdacParams(3, 14.5, 0.5, 13.0, 3.0)
     assert not all(1.0 < exponent < 2.0 for exponent in exponents(tails, doubled))
+
+
+def tails_with_exponent(params, exponent, code):
+    """Tails on an exponent of 1.5, with the one step into code taken at the given exponent."""
+    tails = [1.0]
+    for step in range(1, 8):
+        ratio = params.conductance_units(step) / params.conductance_units(step - 1)
+        tails.append(tails[-1] * ratio ** (exponent if step == code else 1.5))
+    return tails
+
+
+@pytest.mark.parametrize("exponent, within", [(1.99, True), (2.01, False), (1.01, True), (0.99, False)])
+@pytest.mark.parametrize("code", [1, 7])
+def test_exponent_just_either_side_of_the_laws(params, exponent, within, code):
+    assert all(1.0 < value < 2.0 for value in exponents(tails_with_exponent(params, exponent, code), params)) == within
