@@ -25,7 +25,7 @@ Study
 ``make kvco-study`` runs ``python3 -m tankcells.kvco_study``, then ``python3 -m tankcells.kvco_doc``, which writes the report included below and ``design/varactor_ls.csv``, then the sizing. The parts of the study are these.
 
 * Study. One transient for each VCTRL point from 0.2 to 1.0 V in 0.1 V steps, at codes 0 and 255 and on both sides of each group boundary (63 and 64, 127 and 128, 191 and 192), at tt, ss and ff with their supply and temperature. The deck ``benches/kvco_study.sp`` holds the committed pair, capbank, varactor, ``biasdac`` and ``mirror`` netlists, the bondwire with its leads from ``benches/tank.spice`` and BIAS 4.
-* Each run starts from the operating point at its VCTRL, where the gates are settled since they draw no DC current, and kicks the tank at 0.2 ns. The swing then moves the gates' mean, which settles with the gate time constant. The window opens three of the longest time constants after the kick, at 29 ns, and the frequency must not move by more than 0.5 MHz between its two halves.
+* Each run starts from the operating point at its VCTRL, where the gates are settled since they draw no DC current, and kicks the tank at 0.2 ns. The swing then moves the gates' mean, which settles with the gate time constant. The window opens three of the longest time constants after the kick, at 29 ns, and the frequency must not move by more than 0.5 MHz between its two halves. The peak-to-peak swing of the window's last five cycles must be at least half that of its first five, so a tank that dies in the window gives no frequency.
 * Ramp. Code 0 at tt with VCTRL ramped at 0.8 V in 160 time constants.
 * Edge. The small-amplitude frequency against the .ac resonance, and the small-signal Kvco.
 * Codes. Every BIAS code at code 0 and both VCTRL ends.

@@ -8,6 +8,9 @@ MIN_CYCLES = 20
 MIN_AMPLITUDE_V = 0.1
 # 5 mV of VCTRL at a Kvco of 100 MHz/V
 SETTLE_MHZ = 0.5
+# refuse a dying tank, whose last cycles swing under this share of its first
+DECAY_CYCLES = 5
+DECAY_SHARE = 0.5
 
 
 class KvcoError(ValueError):
@@ -23,9 +26,11 @@ def read_wave(path):
     """
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise KvcoError(f"cannot read waveform {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise KvcoError(f"cannot read waveform {path}: not UTF-8 text at byte {error.start}") from None
 
     times, values = [], []
     for number, line in enumerate(text.splitlines(), start=1):
@@ -50,12 +55,32 @@ def read_wave(path):
     return np.array(times), np.array(values)
 
 
-def rising_crossings(time, value, level=0.0):
-    """Times where the value rises through level, interpolated between samples."""
+def _samples(time, value):
+    """Time and value as float arrays, refused unless they pair up, are finite and time rises."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if time.shape != value.shape:
+    if time.ndim != 1 or value.ndim != 1:
+        raise KvcoError(f"time and value must be flat arrays, not of shapes {time.shape} and {value.shape}")
+    if time.size != value.size:
         raise KvcoError(f"time has {time.size} samples, value has {value.size}")
+    if time.size < 2:
+        raise KvcoError(f"{time.size} samples, a wave needs two")
+
+    for name, array in (("time", time), ("value", value)):
+        bad = np.flatnonzero(~np.isfinite(array))
+        if bad.size:
+            raise KvcoError(f"{name} sample {bad[0]} is {array[bad[0]]}, not a finite number")
+
+    backwards = np.flatnonzero(np.diff(time) <= 0)
+    if backwards.size:
+        index = backwards[0] + 1
+        raise KvcoError(f"time sample {index} at {time[index]:g} s does not follow {time[index - 1]:g} s")
+    return time, value
+
+
+def rising_crossings(time, value, level=0.0):
+    """Times where the value rises through level, interpolated between samples."""
+    time, value = _samples(time, value)
     below = value < level
     index = np.flatnonzero(below[:-1] & ~below[1:])
     fraction = (level - value[index]) / (value[index + 1] - value[index])
@@ -63,6 +88,10 @@ def rising_crossings(time, value, level=0.0):
 
 
 # FREQUENCY
+def _swing(time, value, start_s, stop_s):
+    return np.ptp(value[(time >= start_s) & (time <= stop_s)])
+
+
 def _mean_mhz(crossings):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e6
 
@@ -71,25 +100,33 @@ def frequency_mhz(time, value, start_s, stop_s=None, min_cycles=MIN_CYCLES,
                   min_amplitude_v=MIN_AMPLITUDE_V, settle_mhz=SETTLE_MHZ):
     """Mean frequency between the first and last rising zero crossings in the window.
 
-    Fails when the wave does not oscillate in the window or its frequency drifts between
-    the first and second half of the crossings by more than settle_mhz.
+    Fails when the wave does not oscillate in the window, when the swing of its last DECAY_CYCLES
+    cycles falls under DECAY_SHARE of that of its first, or when its frequency drifts between the
+    first and second half of the crossings by more than settle_mhz.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = _samples(time, value)
     stop_s = time[-1] if stop_s is None else stop_s
     if not time[0] <= start_s < stop_s <= time[-1]:
         raise KvcoError(f"window {start_s:g} to {stop_s:g} s is not inside the wave, "
                         f"{time[0]:g} to {time[-1]:g} s")
 
     inside = (time >= start_s) & (time <= stop_s)
+    if inside.sum() < 2:
+        raise KvcoError(f"{inside.sum()} samples in the window {start_s:g} to {stop_s:g} s, expected two or more")
     swing = np.ptp(value[inside])
     if swing < 2 * min_amplitude_v:
         raise KvcoError(f"swing {swing:.3g} V peak to peak in the window, "
                         f"below {2 * min_amplitude_v:g} V")
     crossings = rising_crossings(time[inside], value[inside])
-    if len(crossings) < min_cycles + 1:
-        raise KvcoError(f"{len(crossings)} rising crossings in the window, "
-                        f"expected at least {min_cycles + 1}")
+    needed = max(min_cycles, 2 * DECAY_CYCLES) + 1
+    if len(crossings) < needed:
+        raise KvcoError(f"{len(crossings)} rising crossings in the window, expected at least {needed}")
+
+    first_swing = _swing(time, value, crossings[0], crossings[DECAY_CYCLES])
+    last_swing = _swing(time, value, crossings[-1 - DECAY_CYCLES], crossings[-1])
+    if last_swing < DECAY_SHARE * first_swing:
+        raise KvcoError(f"swing falls from {first_swing:.3g} to {last_swing:.3g} V peak to peak between the "
+                        f"first and last {DECAY_CYCLES} cycles of the window, under {DECAY_SHARE:g} of the first")
 
     half = len(crossings) // 2
     first, second = _mean_mhz(crossings[:half + 1]), _mean_mhz(crossings[half:])

@@ -39,6 +39,7 @@ RATING_V = 1.65
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 FIGURES = ("amplitude_v", "core_ma", "tail_node_v", "vgd_max_v", "vgs_max_v", "switch_max_v", "gate_low_v",
            "gate_high_v")
+VOLTAGES = ("vgd_max_v", "vgs_max_v", "switch_max_v", "gate_low_v", "gate_high_v")
 
 
 class StudyError(RuntimeError):
@@ -373,6 +374,12 @@ def code_table(design, workers=None, corner_list=CORNERS, code=0):
 
 
 def worst_voltage(row):
+    """Largest voltage of the pair, the capbank switches and the varactor gates against their wells."""
+    for name in VOLTAGES:
+        value = row.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            where = ", ".join(f"{key} {row[key]}" for key in ("corner", "code", "bias", "vctrl") if key in row)
+            raise StudyError(f"the row of {where or 'no name'} has no finite {name}: {value!r}")
     return max(row["vgd_max_v"], row["vgs_max_v"], row["switch_max_v"], -row["gate_low_v"], row["gate_high_v"])
 
 
@@ -432,6 +439,12 @@ def _nudged(netlist_text, params, target, delta_node="DELTA"):
     return "\n".join(changed[:index] + [source] + changed[index:]) + "\n"
 
 
+def _frequency(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+        raise StudyError(f"{name} is {value!r}, not a frequency above zero")
+    return value
+
+
 def nearest_code(points, corner, target_mhz, vctrl):
     """Capbank code whose frequency lies nearest the target, from the capacitance at codes 0 and 255."""
     def capacitance(code):
@@ -439,9 +452,14 @@ def nearest_code(points, corner, target_mhz, vctrl):
                  if point["corner"] == corner and point["code"] == code and point["vctrl"] == vctrl]
         if len(found) != 1:
             raise StudyError(f"the study holds {len(found)} points for {corner}, code {code}, {vctrl:g} V")
-        return 1 / found[0] ** 2
+        return 1 / _frequency(found[0], f"the frequency of {corner}, code {code}, {vctrl:g} V") ** 2
+
     low, high = capacitance(0), capacitance(255)
-    return max(0, min(255, round(255 * (1 / target_mhz ** 2 - low) / (high - low))))
+    if high == low:
+        raise StudyError(f"codes 0 and 255 at {corner}, {vctrl:g} V give the same frequency, which leaves no "
+                         f"range to place the target in")
+    target = 1 / _frequency(target_mhz, "the target frequency") ** 2
+    return max(0, min(255, round(255 * (target - low) / (high - low))))
 
 
 def fm_sensitivity(design, points, corner="tt", target_mhz=5000.0, vctrl=0.6, nudge_v=0.05, workers=None,
@@ -502,11 +520,19 @@ def extracted_runs(design, workers=None, folder=EXTRACTED):
 
 
 # COMMAND
+def _refuse_constant(name):
+    raise ValueError(f"{name} in place of a number")
+
+
 def read_part(part, folder=RUNS):
     path = Path(folder) / f"{part}.json"
     try:
-        return json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
+        return json.loads(path.read_text(encoding="utf-8"), parse_constant=_refuse_constant)
+    except OSError as error:
+        raise StudyError(f"cannot read the {part} results {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise StudyError(f"cannot read the {part} results {path}: not UTF-8 text at byte {error.start}") from None
+    except ValueError as error:
         raise StudyError(f"cannot read the {part} results {path}: {error}") from None
 
 

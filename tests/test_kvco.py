@@ -54,6 +54,13 @@ def test_missing_waveform_fails(tmp_path):
         kvco.read_wave(tmp_path / "absent.txt")
 
 
+def test_waveform_not_in_utf8_fails(tmp_path):
+    path = tmp_path / "latin.txt"
+    path.write_bytes(b"0 0.1\n1e-12 0.3\n# \xb5s\n")
+    with pytest.raises(KvcoError, match="latin.txt.*not UTF-8"):
+        kvco.read_wave(path)
+
+
 # CROSSINGS
 def test_rising_crossings_by_hand():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
@@ -92,6 +99,68 @@ def test_unequal_half_periods():
     assert kvco.frequency_mhz(time, value, START_S) == pytest.approx(5123.4, abs=0.01)
 
 
+# BAD SAMPLES
+def first_rising_index(value, after):
+    return after + int(np.flatnonzero((value[after:-1] < 0) & (value[after + 1:] >= 0))[0])
+
+
+@pytest.mark.parametrize("where", ["before a crossing", "after a crossing", "between crossings"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_value_fails(where, bad):
+    time = samples()
+    value = 0.5 * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    index = first_rising_index(value, round(10e-9 / STEP_S))
+    index += {"before a crossing": 0, "after a crossing": 1, "between crossings": 50}[where]
+    value[index] = bad
+    with pytest.raises(KvcoError, match=f"value sample {index} is {bad}, not a finite number"):
+        kvco.frequency_mhz(time, value, START_S)
+
+
+@pytest.mark.parametrize("index", [0, 1000, 12000])
+def test_non_finite_time_fails(index):
+    time = samples()
+    value = 0.5 * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    time[index] = math.nan
+    with pytest.raises(KvcoError, match=f"time sample {index} is nan"):
+        kvco.frequency_mhz(time, value, START_S)
+
+
+def test_swapped_time_samples_fail():
+    time = samples()
+    value = 0.5 * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    time[[12000, 12001]] = time[[12001, 12000]]
+    with pytest.raises(KvcoError, match="time sample 12001 at 1.2e-08 s does not follow 1.2001e-08 s"):
+        kvco.frequency_mhz(time, value, START_S)
+
+
+@pytest.mark.parametrize("repeat, passes", [(False, True), (True, False)])
+def test_repeated_time_sample_fails(repeat, passes):
+    time = samples()
+    value = 0.5 * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    time[12001] = time[12000] if repeat else time[12000] + 0.001 * STEP_S
+    if passes:
+        assert kvco.frequency_mhz(time, value, START_S) == pytest.approx(5123.4, abs=0.01)
+    else:
+        with pytest.raises(KvcoError, match="time sample 12001 .* does not follow"):
+            kvco.frequency_mhz(time, value, START_S)
+
+
+@pytest.mark.parametrize("time_cut, value_cut", [(1, 0), (0, 1)], ids=["time shorter", "value shorter"])
+def test_unequal_lengths_fail(time_cut, value_cut):
+    time = samples()
+    value = 0.5 * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    time, value = time[:time.size - time_cut], value[:value.size - value_cut]
+    with pytest.raises(KvcoError, match=f"time has {time.size} samples, value has {value.size}"):
+        kvco.frequency_mhz(time, value, START_S)
+
+
+@pytest.mark.parametrize("time, value", [([], []), ([0.0], [0.1]), ([[0.0, 1e-12]], [[0.1, 0.2]])],
+                         ids=["empty", "one sample", "not flat"])
+def test_too_few_or_shaped_samples_fail(time, value):
+    with pytest.raises(KvcoError):
+        kvco.frequency_mhz(time, value, 0.0)
+
+
 # NO OSCILLATION
 def test_ring_that_dies_fails():
     time = samples(20e-9)
@@ -104,6 +173,35 @@ def test_flat_level_fails():
     time = samples(20e-9)
     with pytest.raises(KvcoError, match="swing"):
         kvco.frequency_mhz(time, np.full_like(time, 0.3), 10e-9)
+
+
+def test_oscillation_that_decays_through_the_window_fails():
+    # 0.6 V at the window's start to 4 mV at its end
+    time = samples()
+    rate = math.log(0.6 / 0.004) / (STOP_S - START_S)
+    value = 0.6 * np.exp(-rate * (time - START_S)) * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+    with pytest.raises(KvcoError, match="swing falls from 1.1.* to 0.01.* V"):
+        kvco.frequency_mhz(time, value, START_S)
+
+
+def amplitude_step(first_v, last_v):
+    # the step lies mid-window, far from the first and last five cycles
+    time = samples()
+    share = 0.5 * (1 + np.tanh((time - 15e-9) / 0.5e-9))
+    return time, (first_v + (last_v - first_v) * share) * np.sin(2 * math.pi * FREQUENCY_HZ * time)
+
+
+@pytest.mark.parametrize("first_v, last_v, passes", [
+    (0.6, 0.6 * 0.51, True), (0.6, 0.6 * 0.49, False), (0.6 * 0.49, 0.6, True)],
+    ids=["falls to 0.51", "falls to 0.49", "rises from 0.49"])
+def test_decay_limit(first_v, last_v, passes):
+    time, value = amplitude_step(first_v, last_v)
+    assert kvco.DECAY_SHARE == 0.5 and kvco.DECAY_CYCLES == 5
+    if passes:
+        assert kvco.frequency_mhz(time, value, START_S) == pytest.approx(5123.4, abs=0.01)
+    else:
+        with pytest.raises(KvcoError, match="swing falls .* under 0.5 of the first"):
+            kvco.frequency_mhz(time, value, START_S)
 
 
 @pytest.mark.parametrize("amplitude_v, passes", [(0.101, True), (0.099, False)])

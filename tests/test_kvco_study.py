@@ -187,6 +187,22 @@ def test_worst_voltage_takes_the_largest_of_any_device(order):
     assert kvco_study.worst_voltage(row) == pytest.approx(1.3)
 
 
+VOLTAGE_ROW = {"corner": "ff", "bias": 6, "vctrl": 0.2, "vgd_max_v": 1.2, "vgs_max_v": 1.3, "switch_max_v": 1.1,
+               "gate_low_v": -1.6, "gate_high_v": 0.9}
+
+
+@pytest.mark.parametrize("name", kvco_study.VOLTAGES)
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.2", True])
+def test_worst_voltage_refuses_a_bad_figure_in_any_place(name, bad):
+    row = dict(VOLTAGE_ROW)
+    if bad is None:
+        del row[name]
+    else:
+        row[name] = bad
+    with pytest.raises(kvco_study.StudyError, match=f"corner ff, bias 6, vctrl 0.2 has no finite {name}"):
+        kvco_study.worst_voltage(row)
+
+
 # RAMP
 def chirp(points, slope=250.0, hold_ns=5.0, ramp_ns=450.0, step_s=2e-12):
     time = np.arange(0, (hold_ns + ramp_ns) * 1e-9, step_s)
@@ -223,3 +239,49 @@ def test_nearest_code_without_the_end_codes_fails():
     with pytest.raises(kvco_study.StudyError):
         kvco_study.nearest_code([{"corner": "tt", "code": 0, "vctrl": 0.6, "frequency_mhz": 5700.0}],
                                 "tt", 5000.0, 0.6)
+
+
+def band_ends(top_mhz, bottom_mhz):
+    return [{"corner": "tt", "code": 0, "vctrl": 0.6, "frequency_mhz": top_mhz},
+            {"corner": "tt", "code": 255, "vctrl": 0.6, "frequency_mhz": bottom_mhz}]
+
+
+@pytest.mark.parametrize("bottom_mhz, code", [(5700.0, None), (5699.0, 255), (5701.0, 0)],
+                         ids=["equal ends", "falling by 1 MHz", "rising by 1 MHz"])
+def test_nearest_code_with_equal_band_ends_fails(bottom_mhz, code):
+    if code is None:
+        with pytest.raises(kvco_study.StudyError, match="codes 0 and 255 at tt, 0.6 V give the same frequency"):
+            kvco_study.nearest_code(band_ends(5700.0, bottom_mhz), "tt", 5000.0, 0.6)
+    else:
+        assert kvco_study.nearest_code(band_ends(5700.0, bottom_mhz), "tt", 5000.0, 0.6) == code
+
+
+@pytest.mark.parametrize("top_mhz, target_mhz, message", [
+    (0.0, 5000.0, "frequency of tt, code 0, 0.6 V is 0.0"),
+    (math.nan, 5000.0, "frequency of tt, code 0, 0.6 V is nan"),
+    (-5700.0, 5000.0, "frequency of tt, code 0, 0.6 V is -5700.0"),
+    ("5700", 5000.0, "frequency of tt, code 0, 0.6 V is '5700'"),
+    (5700.0, 0.0, "target frequency is 0.0"),
+    (5700.0, math.inf, "target frequency is inf")])
+def test_nearest_code_refuses_a_bad_frequency(top_mhz, target_mhz, message):
+    with pytest.raises(kvco_study.StudyError, match=message):
+        kvco_study.nearest_code(band_ends(top_mhz, 4400.0), "tt", target_mhz, 0.6)
+
+
+# PARTS
+def test_part_read_back(tmp_path):
+    (tmp_path / "edge.json").write_text('{"difference_pct": 0.21, "runs": [1, 2]}')
+    assert kvco_study.read_part("edge", tmp_path) == {"difference_pct": 0.21, "runs": [1, 2]}
+
+
+def test_part_not_in_utf8_fails(tmp_path):
+    (tmp_path / "study.json").write_bytes(b'{"corner": "tt", "note": "\xb5s"}')
+    with pytest.raises(kvco_study.StudyError, match="study results .*study.json: not UTF-8"):
+        kvco_study.read_part("study", tmp_path)
+
+
+@pytest.mark.parametrize("constant", ["NaN", "Infinity", "-Infinity"])
+def test_part_with_a_non_finite_number_fails(tmp_path, constant):
+    (tmp_path / "edge.json").write_text(f'{{"difference_pct": {constant}}}')
+    with pytest.raises(kvco_study.StudyError, match=f"edge results .*edge.json: {constant} in place of a number"):
+        kvco_study.read_part("edge", tmp_path)
