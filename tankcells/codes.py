@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,11 +14,40 @@ CORNERS = ("tt", "ss", "ff")
 GATE_RATING_V = 1.65
 
 
+class CodeError(ValueError):
+    pass
+
+
+def highest_within_rating(worst_by_code, rating_v):
+    """Highest BIAS code with itself and every lower code within the rating, None when code 0 is past it."""
+    if not worst_by_code:
+        raise CodeError("no BIAS code to rate")
+    for code, value in enumerate(worst_by_code):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CodeError(f"BIAS {code} has no finite voltage: {value!r}")
+
+    highest = None
+    for code, value in enumerate(worst_by_code):
+        if value > rating_v:
+            break
+        highest = code
+    return highest
+
+
+def _figure(rows, code, name):
+    value = rows[code].get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CodeError(f"BIAS {code} has no finite {name}: {value!r}")
+    return value
+
+
 def usable(rows, rating_v, drive_v):
     """Highest code within the rating and lowest code that gives the drive, None where no code does."""
-    rated = [code for code, values in rows.items() if max(values["vgd_max_v"], values["vgs_max_v"]) <= rating_v]
-    driving = [code for code, values in rows.items() if values["swing_se_v"] >= drive_v]
-    return (max(rated) if rated else None), (min(driving) if driving else None)
+    if sorted(rows) != list(range(len(rows))):
+        raise CodeError(f"BIAS codes {sorted(rows)} do not run from 0 without a gap")
+    worst = [max(_figure(rows, code, "vgd_max_v"), _figure(rows, code, "vgs_max_v")) for code in range(len(rows))]
+    driving = [code for code in range(len(rows)) if _figure(rows, code, "swing_se_v") >= drive_v]
+    return highest_within_rating(worst, rating_v), (min(driving) if driving else None)
 
 
 def _code(value):
@@ -37,7 +67,8 @@ def render(results, drive_v, rating_v=GATE_RATING_V):
         "and the capbank switches join it when the varactor is built.",
         "",
         f"A code is within the rating when the pair's largest gate-drain and gate-source voltages stay within "
-        f"{rating_v:g} V. A code gives the drive when the smallest per-side swing is {drive_v:g} V or more.",
+        f"{rating_v:g} V. The highest code within the rating is the last one before the first code past it. A "
+        f"code gives the drive when the smallest per-side swing is {drive_v:g} V or more.",
         "",
     ]
     summary = [["Corner", "Band end", "Highest code within the rating", "Lowest code with the drive", "Both met"]]
@@ -80,12 +111,13 @@ def main(argv=None):
                  for corner in CORNERS for end in startup.ENDS for code in codes}
         figures = startup.run_all(decks, arguments.jobs)
         drive = sizing.number(design, "divider.div_drive_v", above=0)
-    except (sizing.SizingError, startup.StartupError, corners.CornerError) as error:
+        results = {(corner, end): {code: figures[f"{corner}_{end}_{code}"] for code in codes}
+                   for corner in CORNERS for end in startup.ENDS}
+        text = render(results, drive)
+    except (sizing.SizingError, startup.StartupError, corners.CornerError, CodeError) as error:
         print(f"codes: {error}", file=sys.stderr)
         return 1
-    results = {(corner, end): {code: figures[f"{corner}_{end}_{code}"] for code in codes}
-               for corner in CORNERS for end in startup.ENDS}
-    DOC.write_text(render(results, drive))
+    DOC.write_text(text)
     print(f"wrote {DOC}")
     return 0
 

@@ -26,6 +26,23 @@ def test_ramp_difference_in_percent():
     assert [row[4] for row in rows] == pytest.approx([5.0, -100 / 30])
 
 
+@pytest.mark.parametrize("middle_mhz, passes", [(5000.0, False), (5000.001, True)], ids=["flat", "rising 10 kHz/V"])
+def test_ramp_against_a_flat_step_fails(middle_mhz, passes):
+    study = points([5000.0, middle_mhz, 5050.0])
+    ramp = {"corner": "tt", "code": 0, "points": [[0.2, 5000.0], [0.3, 5021.0], [0.4, 5050.0]]}
+    if passes:
+        assert kvco_doc.ramp_differences(study, ramp)[0][2] == pytest.approx(0.01)
+    else:
+        with pytest.raises(kvco_doc.ReportError, match="slope from 0.2 to 0.3 V is zero"):
+            kvco_doc.ramp_differences(study, ramp)
+
+
+def test_flat_ramp_against_a_rising_step():
+    study = points([5000.0, 5020.0, 5050.0])
+    ramp = {"corner": "tt", "code": 0, "points": [[0.2, 5000.0], [0.3, 5000.0], [0.4, 5050.0]]}
+    assert kvco_doc.ramp_differences(study, ramp)[0][4] == pytest.approx(-100.0)
+
+
 def test_ramp_with_a_missing_point_fails():
     ramp = {"corner": "tt", "code": 0, "points": [[0.2, 5000.0], [0.4, 5050.0]]}
     with pytest.raises(kvco_doc.ReportError):
@@ -44,6 +61,43 @@ def test_comparisons_just_past_their_tolerance(ramp_pct, edge_pct, count):
     compared = [(0.2, 0.3, 200.0, 200.0, 0.0), (0.3, 0.4, 300.0, 300.0, ramp_pct)]
     assert len(kvco_doc.failures(compared, {"difference_pct": edge_pct})) == count
     assert len(kvco_doc.failures(compared[::-1], {"difference_pct": edge_pct})) == count
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["nan first", "nan last"])
+def test_ramp_difference_not_a_number_is_reported(order):
+    compared = [(0.2, 0.3, 200.0, 200.0, math.nan), (0.3, 0.4, 300.0, 318.0, 6.0)][::order]
+    found = kvco_doc.failures(compared, {"difference_pct": 0.2})
+    assert sorted(found) == ["the ramp difference from 0.2 to 0.3 V is not a finite number",
+                             "the ramp differs from the steps by more than the tolerance"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["nan first", "nan last"])
+def test_ramp_difference_not_a_number_within_tolerance_is_reported(order):
+    compared = [(0.2, 0.3, 200.0, 200.0, math.nan), (0.3, 0.4, 300.0, 303.0, 1.0)][::order]
+    assert kvco_doc.failures(compared, {"difference_pct": 0.2}) == [
+        "the ramp difference from 0.2 to 0.3 V is not a finite number"]
+
+
+@pytest.mark.parametrize("edge_pct", [math.nan, math.inf, -math.inf])
+def test_edge_difference_not_a_number_is_reported(edge_pct):
+    compared = [(0.2, 0.3, 200.0, 200.0, 0.0)]
+    assert kvco_doc.failures(compared, {"difference_pct": edge_pct}) == ["the edge difference is not a finite number"]
+
+
+def test_edge_difference_not_a_number_is_refused_on_reading(tmp_path):
+    (tmp_path / "edge.json").write_text('{"edge": {"difference_pct": NaN}}')
+    with pytest.raises(kvco_study.StudyError, match="edge.json: NaN in place of a number"):
+        kvco_study.read_part("edge", tmp_path)
+
+
+@pytest.mark.parametrize("compared, check, message", [
+    ([], {"difference_pct": 0.2}, "no step of the ramp"),
+    ([(0.2, 0.3, 200.0, 200.0, "1.0")], {"difference_pct": 0.2}, "ramp difference from 0.2 to 0.3 V is '1.0'"),
+    ([(0.2, 0.3, 200.0, 200.0, 1.0)], {}, "edge difference is None"),
+    ([(0.2, 0.3, 200.0, 200.0, 1.0)], {"difference_pct": None}, "edge difference is None")])
+def test_missing_or_garbled_comparison_fails(compared, check, message):
+    with pytest.raises(kvco_doc.ReportError, match=message):
+        kvco_doc.failures(compared, check)
 
 
 def test_varactor_range_from_the_tank_capacitance():
@@ -74,15 +128,3 @@ def test_missing_part_fails(tmp_path):
     (tmp_path / "ramp.json").write_text("{garbled")
     with pytest.raises(kvco_study.StudyError, match="cannot read the ramp"):
         kvco_study.read_part("ramp", tmp_path)
-
-
-@pytest.mark.parametrize("values, highest", [
-    ([1.50, 1.60, 1.64, 1.66], 2), ([1.50, 1.60, 1.65, 1.66], 2), ([1.50, 1.60, 1.651, 1.64], 1),
-    ([1.66, 1.50], None), ([1.40, 1.50], 1)])
-def test_highest_code_within_the_rating(values, highest):
-    assert kvco_doc.highest_within_rating(values, 1.65) == highest
-
-
-def test_code_table_with_a_missing_voltage_fails():
-    with pytest.raises(kvco_doc.ReportError):
-        kvco_doc.highest_within_rating([1.5, float("nan")], 1.65)
