@@ -56,8 +56,8 @@ tail:
 codes:
 	$(PYTHON) -m tankcells.codes
 
-# large-signal Kvco study of the tank at every corner, then its report, the varactor table and the sizing,
-# about four CPU hours
+# large-signal Kvco study of the extracted tank at every corner, then its report, the varactor table and the
+# sizing, after signoff's pex, about 7 CPU minutes a point and an estimated 40 CPU hours in all
 kvco-study: build
 	$(PYTHON) -m tankcells.kvco_study
 	$(PYTHON) -m tankcells.kvco_doc

@@ -32,6 +32,10 @@ Vtankn tankn 0 DC {vdd} AC 0.5 180
 
 .control
 set num_threads=1
+* Select the kit's RF model, whose default has no gate or channel resistance
+alterparam sg13_lv_nmos rfmode=1
+alterparam sg13_lv_pmos rfmode=1
+reset
 * Start from zeros, so that a code left unwritten fails the table's checks
 let bank_c = 0 * vector(256)
 let bank_q = 0 * vector(256)

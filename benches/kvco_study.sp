@@ -31,9 +31,9 @@ Lleadp padp tankp {llead}
 Ln ct bondn {lbond}
 Rn bondn padn {rbond}
 Lleadn padn tankn {llead}
-* stand-in for the pads, routing, buffers and divider, not drawn yet
-.param crest=0.487p
-.param rrest=1307
+* stand-in for the pads, routes and buffers, not drawn yet
+.param crest=0.027p
+.param rrest=2208
 Crestp tankp 0 {2 * crest}
 Crestn tankn 0 {2 * crest}
 Rrest tankp tankn {rrest}
@@ -67,10 +67,14 @@ Ikick 0 tankp PWL(0 0 0.2n 0 0.201n 1m 0.25n 1m 0.251n 0)
 .csparam window_start={tstart}
 .csparam window_stop={tstop}
 .csparam run_stop={tend}
-.options reltol=1e-4
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1
+* Select the kit's RF model, whose default has no gate or channel resistance
+alterparam sg13_lv_nmos rfmode=1
+alterparam sg13_lv_pmos rfmode=1
+reset
 tran 1p $&run_stop 0 1p
 let vd = v(tankp) - v(tankn)
 wrdata wave.txt vd

@@ -51,10 +51,14 @@ Ikick 0 tankp PWL(0 0 {tkick} 0 {tkick+1p} {kick/10p} {tkick+10p} {kick/10p} {tk
 .csparam enable_s={ten + 50p}
 
 * SIMULATION
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
+* Select the kit's RF model, whose default has no gate or channel resistance
+alterparam sg13_lv_nmos rfmode=1
+alterparam sg13_lv_pmos rfmode=1
+reset
 save v(tankp) v(tankn) v(tail) v(ct) i(vct) v(en)
 tran 1p 100n 0 1p
 

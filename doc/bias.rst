@@ -264,7 +264,7 @@ The sizing takes the pair's gm at ss at the bottom limit of the band, 442 ohm, w
 Code table
 ----------
 
-``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. We ran it on the committed netlists of this change. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.56 V at the most (ff, band top, BIAS 7, against 1.46 V with the earlier tail, whose BIAS 7 was 3% lower). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere. The deck runs the pair on the kit's default quasi-static MOS model (``rfmode=0``), as every tank deck still does, so these swings hold no channel or gate resistance of the pair (finding 30, open).
+``python3 -m tankcells.codes`` runs the start-up deck at every code, locked corner and band end and writes ``doc/bias_codes.rst``: for each, the highest code that keeps the pair within its rating and the lowest code that gives ``div_drive_v`` per side. We ran it on the committed netlists of this change. With the pair alone, every code from 0 to 7 stays within the rating at every locked corner and band end, at 1.56 V at the most (ff, band top, BIAS 7, against 1.46 V with the earlier tail, whose BIAS 7 was 3% lower). The lowest code that gives the drive is 0 to 3, so every corner and band end has usable codes, and BIAS 4 meets both everywhere. That run had the pair on the kit's default quasi-static MOS model (``rfmode=0``), so these swings hold no channel or gate resistance of the pair. The start-up deck has since taken the RF model (finding 30), where one start-up run costs about five times the CPU, and we have not run the code table again, so ``doc/bias_codes.rst`` still gives the default model's figures.
 
 Weak points
 -----------

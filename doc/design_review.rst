@@ -308,6 +308,16 @@ Found while the varactor groups were searched, drawn and studied. The figures ar
      - medium
      - None yet. Its sensitivity is measured for the phase-noise step.
      - The Kvco note's sensitivity table. pnoise bench in build step 7.
+   * - V6
+     - The committed varactor netlist shows 20 to 25% more capacitance and up to 32% more Q than the extracted cell on the RF model at ss and 4.6 GHz, since the kit's model adds a fringe term to every finger line at its default ``pre_layout=1`` and Magic writes ``pre_layout=0`` with the wiring it extracts.
+     - medium
+     - None. The Kvco study runs on the extracted cells, and the Kvco note gives both.
+     - The varactor Q table of the Kvco note, from ``python3 -m tankcells.kvco_study quality``.
+   * - V7
+     - With the 27 fF stand-in for the pads, routes and buffers in place of the 450 to 585 fF estimate, and the capbank still sized for the estimate, the band sits about 20% high, and f cubed raises Kvco with it.
+     - high
+     - Not met here. The tank's re-balance on the measured fixed capacitance moves the band back. The Kvco note lists each miss of the aims with its figure.
+     - The Kvco study on the extracted cells. coverage and kvco rows, held open on ``signoff/pending``.
 
 Findings of the divider and tank core reviews
 ---------------------------------------------
@@ -351,8 +361,8 @@ The plan's divider section, and later its sections on the measured parasitics, t
    * - 30
      - Every deck so far simulates sg13_lv_pmos with the kit's quasi-static model (``rfmode=0``), which has no channel or gate resistance. With ``rfmode=1`` the landed varactor loads the tank with up to 2.2 mS at ss and 4.6 GHz, about the whole tank's loss.
      - high
-     - Every tank run on the RF model, and the varactor redrawn with short channels and fingers for Q.
-     - Not built yet. The varactor repair with the Kvco study on the RF model.
+     - Every tank run on the RF model, and the varactor redrawn with short channels and fingers for Q. Fixed. Each tank deck selects ``rfmode=1`` with ``alterparam`` and ``reset``, which reaches the extracted netlists that signoff includes. The varactor has channels of 0.15 um in 2 um fingers.
+     - ``tests/test_benches.py`` holds every tank deck and the study's decks to the RF model. The varactor and tank Q of the Kvco note, from ``python3 -m tankcells.kvco_study quality``. The swing and start-up rows on the block stay on ``signoff/pending`` (``unbuilt:case:finding_30``).
    * - 31
      - The capacitance freed by the measured parasitics is fixed over the corners, while what replaces it moves with cap_cmim, so padding trimmed at ss moves code 255 at 0.2 V at ff about 50 MHz past coverage_bottom.
      - high

@@ -33,29 +33,35 @@ The CAP ports follow the switches of the parameter set. A set with one enable bi
 Sizes
 -----
 
-The sizes come from the large-signal search recorded in the Kvco note. Every varactor has an L of 1.0 um. A gate resistor is rppd 0.5 um wide in segments of 12 um, 6.24 kOhm for one segment at typ. Coupling capacitances come from the MIM model of ``design/hbvco.toml``, area and edge terms at typ. The time constant is the gate resistor times the coupling and the varactor at full inversion, as ``tankcells/kvco_study.py`` computes it.
+Every varactor has a channel of 0.15 um in fingers of 2 um. On the kit's RF model (rfmode=1) a 1 um channel in 12 um fingers loads the tank with up to 2.2 mS, while a short channel in narrow fingers keeps the channel and gate resistance small. Each group keeps the gate area of the earlier 1 um set, and its coupling grows by 1.24 in side, since a short-channel device has about 1.5 times the capacitance per area at full inversion. A gate resistor is rppd 0.5 um wide in segments of 12 um, 6.24 kOhm for one segment at typ. Coupling capacitances come from the MIM model of ``design/hbvco.toml``, area and edge terms at typ. The time constant is the gate resistor times the coupling and the varactor at full inversion, as ``tankcells/kvco_study.py`` computes it.
 
 =====  ====  ======  =====================  ==================  =============  ===============  =========
 Group  Well  Bias    Fingers x finger (um)  Coupling side (um)  Coupling (fF)  Resistor (kOhm)  Tau (ns)
 =====  ====  ======  =====================  ==================  =============  ===============  =========
-A      WA    VCTRL   2 x 12                 28.3                1206           6.2              9.4
-B      WB    VCTRL   1 x 11                 19.1                550            12.3             8.5
-C      WA    CAP[6]  1 x 3.6                11.4                197            36.7             8.9
-D      WB    CAP[6]  1 x 1.75               7.6                 88             48.9             5.4
-E      WA    CAP[7]  1 x 7.3                16.2                396            18.4             9.0
-F      WB    CAP[7]  1 x 3.4                10.6                170            36.7             7.8
+A      WA    VCTRL   80 x 2                 35.1                1854           6.2              13.4
+B      WB    VCTRL   36 x 2                 23.7                846            12.3             12.1
+C      WA    CAP[6]  12 x 2                 14.1                300            36.7             12.7
+D      WB    CAP[6]  6 x 2                  9.4                 134            48.9             7.7
+E      WA    CAP[7]  24 x 2                 20.1                609            18.4             12.9
+F      WB    CAP[7]  11 x 2                 13.1                260            36.7             11.0
 =====  ====  ======  =====================  ==================  =============  ===============  =========
 
 * Well WA is VDD. Well WB is the tap of a divider of 5 segments to VDD and 6 to VSS, 30.6 and 36.7 kOhm, which puts it 0.55 V under VDD at 1.2 V and draws about 18 uA. Its decoupling cap_cmim is 25 um square, about 0.94 pF.
 * Transmission gates and park switches, sg13_lv_nmos and sg13_lv_pmos of 1.0/0.13 um. Both park switches park on VDD.
 * Inverters, sg13_lv_nmos and sg13_lv_pmos of 0.5/0.13 um on VDD and VSS.
 
-Magic keeps one MOS instance for each gate finger, and the cell has a budget of 24. The parameter object counts the fingers and refuses a set over the budget. Magic extracts 24 MOS instances (14 varactor fingers and 10 switch and inverter devices), 13 cap_cmim and 63 rppd segments, in the pex run of ``signoff run signoff/hbvco.toml --only drc,lvs,pex`` at commit 5ee85c8. That run gives 461.1 fF of wiring capacitance.
+Netlist and instance count
+--------------------------
+
+The kit's RF model adds a gate resistance ``rgo`` to each instance line whatever its finger count. The gate bar contacts every finger, so the netlist writes each group's device one line a finger, as Magic extracts it. Parallel identical lines are exactly one line with ``m=`` on the kit's models, ``rgo`` included, so the study decks merge them (``tankcells.netlist.merge_parallel``). ``tests/test_merge.py`` holds the merged committed netlist to the unmerged one in C and Q at every VCTRL step on the RF model.
+
+The parameter object refuses a channel over 0.2 um, a finger over 2 um and more than 24 simulated MOS lines, one a group and side and five an enable bit. The committed set has 22 such lines and 348 fingers. Magic extracts 348 MOS instances, which the study merges to 36 lines, since the outer fingers of a row carry other drain and source areas. Signoff's pex run gives 586.6 fF of wiring capacitance. These counts come from ``signoff run signoff/hbvco.toml --only drc,lvs,pex`` on this set.
 
 Placement
 ---------
 
-* Each half holds one row for each group, in the order of the parameter list from the bottom. From the axis outward a row holds the trunks, the upright gate resistor, the n-well with its ntap strip and the PMOS, the gate's via stack and the coupling MIM. The tank's TopMetal1 spine runs along the outer edge.
+* Each half holds one row for each group, in the order of the parameter list from the bottom. From the axis outward a row holds the trunks, the upright gate resistor, the n-well with the PMOS and its ntap, the gate's via stack and the coupling MIM. The tank's TopMetal1 spine runs along the outer edge.
+* The ntap runs along the whole row above the PMOS, since the far end of a row of 80 fingers would lie more than 20 um from an end tap (LU.a).
 * Every row aligns on the widest resistor, PMOS and MIM of all groups, so the rows share one column of each.
 * The TANKN half is the TANKP half's cell placed mirrored about the vertical axis, so every device of one side has its image on the other.
 * Rows lie 2.5 um apart, which keeps n-wells of different well nodes and the ntaps' buried layer apart.
@@ -66,7 +72,7 @@ Wiring
 ------
 
 * Gate node. A Metal2 line runs from the resistor's outer pad under the PMOS gate bar to a via stack up to a Metal5 tab of the MIM's bottom plate.
-* Well. Sources, drains and the ntap join on a Metal1 bar above the PMOS, and a Metal3 line runs inward over the resistor to the well's trunk. It lies above the resistor's top pad, which may carry the bias line.
+* Well. Sources and drains rise into the ntap's Metal1 and join on a Metal1 bar above the PMOS, and a Metal3 line runs inward over the resistor to the well's trunk. It lies above the resistor's top pad, which may carry the bias line.
 * Bias. A Metal3 line runs from the resistor's inner pad to the bias trunk.
 * Each half has a Metal4 trunk for each bias and well net of its rows. Row lines are on Metal3, so they cross the other trunks freely.
 * Below the rows, a Metal3 strap for each net joins the TANKP trunk, the TANKN trunk and the centre column's rail, so the currents of the two sides meet on the strap. The VSS strap ends on the ring at both sides.
@@ -77,16 +83,13 @@ Wiring
 Range of the generator
 ----------------------
 
-A study may change the sizes, the groups (3 to 8), their wells and their enables. We checked the generator over fingers of 4 to 20 um, 1 or 2 fingers a device, an L of 0.5 to 1.0 um, couplings of 8 to 25 um, 1 to 8 resistor segments, decoupling of 10 to 30 um, 1 to 3 well nodes and 0 to 2 enable bits. We ran drc, lvs and pex on these sets, each clean.
+A study may change the sizes, the groups (3 to 8), their wells and their enables. ``tests/test_varactor.py`` builds the committed set and the other end of the ranges below, and checks each against its netlist finger by finger. We ran drc, lvs and pex on the committed set only.
 
-* The first committed set, six groups of 6 to 12 um on wells at VDD and five sixths of VDD.
-* The committed set above, whose couplings of 7.6 and 28.3 um and fingers of 1.75 um lie outside those ranges, at commit 5ee85c8.
-* The other end of the ranges, which ``tests/test_varactor.py`` also builds. Well WA on VDD, WB with 8 and 8 segments and 30 um of decoupling, WC with 1 and 2 segments and 10 um. No enable bit. Six groups on VCTRL at an L of 0.5 um, each of 2 fingers, with fingers of 4 to 20 um, couplings of 8 to 25 um and 1, 2, 4, 5, 7 and 8 resistor segments, 24 MOS instances.
-* Seven groups, all switched, on two divided wells, with one park switch on a well.
-* Eight groups on one well on VDD with one enable bit.
-* 24 sets drawn at random over the ranges above.
+* Well WA on VDD, WB with 8 and 8 segments and 30 um of decoupling, WC with 1 and 2 segments and 10 um. No enable bit. Six groups on VCTRL at a channel of 0.2 um, with 1 to 100 fingers of 0.5 to 2 um, couplings of 8 to 40 um and 1, 2, 4, 5, 7 and 8 resistor segments.
 
-The parameter object refuses an unknown well, park or enable, a group with no well, a name listed twice or taken by a net of the cell, a well or switch that serves no group, a divider with one side of 0 segments, zero fingers or segments, a size under the kit's minimum or off the 10 nm grid, and a set over the instance budget.
+The earlier set at a channel of 1 um ran clean in drc, lvs and pex over fingers of 4 to 20 um, 1 or 2 fingers a device, couplings of 8 to 25 um and 24 random sets. The generator has changed since (the ntap along the row), so those runs do not cover it.
+
+The parameter object refuses an unknown well, park or enable, a group with no well, a name listed twice or taken by a net of the cell, a well or switch that serves no group, a divider with one side of 0 segments, zero fingers or segments, a size under the kit's minimum or off the 10 nm grid, a channel over 0.2 um, a finger over 2 um, and a set over the instance budget.
 
 Limits
 ------
@@ -94,7 +97,7 @@ Limits
 * The extraction is capacitive only (parasitics "c"), so it holds no wiring resistance.
 * WB is a fixed share of VDD, so it moves with VDD.
 * The park node is VDD in the committed set, so a parked group on WB has its gate 0.55 V above its well, and a parked group on WA has its gate on its well, near the C-V minimum. The park parameter also takes a well node.
-* The gate poly of a 12 um finger is contacted at one end. Its resistance is not in the extraction, and it lowers the varactor's Q.
+* The gate poly of each 2 um finger is contacted at one end. Its resistance is not in the extraction. The RF model's sheet term stands for it in every deck.
 * WB's divider is a shared bias node of groups B, D and F, with a source resistance of about 16.7 kOhm. Its noise reaches their gates through the wells, which the phase-noise step counts with the gate resistors.
 
 Commands

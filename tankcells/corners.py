@@ -13,6 +13,27 @@ class CornerError(ValueError):
     pass
 
 
+# the kit's NQS model, whose default rfmode=0 has no gate or channel resistance
+RF_MODEL = "alterparam sg13_lv_nmos rfmode=1\nalterparam sg13_lv_pmos rfmode=1\nreset\n"
+
+
+def runs_rf_model(text):
+    """Whether every control section of a deck selects the RF model before its first analysis."""
+    sections = re.findall(r"^\.control$(.*?)^\.endc$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not sections:
+        return False
+    for section in sections:
+        commands = [line.strip() for line in section.splitlines() if line.strip() and not line.strip().startswith("*")]
+        analyses = [index for index, command in enumerate(commands)
+                    if command.split()[0].lower() in ("op", "ac", "dc", "tran", "noise", "pz", "sp", "run")]
+        if not analyses:
+            continue
+        before = "\n".join(commands[:analyses[0]]) + "\n"
+        if RF_MODEL not in before:
+            return False
+    return True
+
+
 def _read(path):
     try:
         return tomllib.loads(Path(path).read_text())

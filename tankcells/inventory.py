@@ -44,6 +44,12 @@ def placed_resistors(cell):
             for name, p in placed_pcells(cell) if name == "rppd"]
 
 
+def by_finger(devices):
+    """Transistors as (model, w_um, l_um, fingers) split into one entry a finger."""
+    return [(model, round(w_um / fingers, 4), l_um, 1)
+            for model, w_um, l_um, fingers in devices for _ in range(fingers)]
+
+
 def netlisted_transistors(devices):
     return netlisted_devices([device for device in devices if device[1] in MOS_MODELS.values()])
 

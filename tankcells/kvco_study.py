@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tankcells import corners, kvco, sizing, startup, varactor
+from tankcells import corners, kvco, netlist, sizing, varactor
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "kvco_study.sp"
@@ -35,6 +35,7 @@ RUN_TAIL_NS = 0.1
 
 # SG13G2 Process Specification, section 2.1
 RATING_V = 1.65
+RF_MODEL = corners.RF_MODEL
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 FIGURES = ("amplitude_v", "core_ma", "tail_node_v", "vgd_max_v", "vgs_max_v", "switch_max_v", "gate_low_v",
@@ -93,16 +94,26 @@ def vctrl_points(design):
 
 
 # DECK
-def stand_in(design, corner):
-    """Capacitance and loss of the parts not drawn yet, at the high parasitic estimate less the pair."""
-    high = sizing.number(design, "capbank.parasitic_ff.high", minimum=0) * 1e-3
-    factor = sizing.number(design, f"tank.other_cap_factor.{corner}", above=0)
-    quality = sizing.number(design, f"tank.loaded_q.{corner}", above=0)
-    frequency = sizing.number(design, "tank.q_freq_ghz", above=0) * 1e9
-    capacitance_pf = (high - startup.PAIR_PF) * factor
-    if not capacitance_pf > 0:
-        raise StudyError(f"the pair's {startup.PAIR_PF} pF leaves no parasitics to stand in for")
-    return capacitance_pf, quality / (2 * math.pi * frequency * capacitance_pf * 1e-12)
+def stand_in(design):
+    """Capacitance in pF and loss in ohm, both differential, of the parts not drawn yet, the same at every corner."""
+    capacitance_pf = sizing.number(design, "kvco.stand_in_ff", above=0) * 1e-3
+    pad = sizing.number(design, "kvco.pad_loss_ohm", above=0)
+    buffer = sizing.number(design, "kvco.buffer_loss_ohm", above=0)
+    return capacitance_pf, pad * buffer / (pad + buffer)
+
+
+def cell_netlist(path):
+    """A cell's netlist as the study simulates it, identical MOS fingers merged into one line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"cannot read netlist {path}: {error}") from None
+    try:
+        merged = netlist.merge_parallel(text)
+    except netlist.NetlistError as error:
+        raise StudyError(f"netlist {path}: {error}") from None
+    return f"* {path}, identical MOS fingers merged\n{merged}"
 
 
 def gate_lines(params):
@@ -138,12 +149,14 @@ def deck(design, corner, code, vctrl, bias=4, window=None, params=None, text=Non
     for include in INCLUDES:
         if f".include {include}\n" not in text:
             raise StudyError(f"study deck does not include {include}")
-        text = text.replace(f".include {include}\n", f".include {netlists.get(include, ROOT / include)}\n")
+        path = netlists.get(include, ROOT / include)
+        body = cell_netlist(path) if include.startswith("netlist/") else f".include {path}\n"
+        text = text.replace(f".include {include}\n", body)
     if gates:
         if text.count("* GATES\n") != 1:
             raise StudyError("study deck has no single * GATES line for the gate measures")
         text = text.replace("* GATES\n", "\n".join(gate_lines(params)) + "\n")
-    capacitance, loss = stand_in(design, corner)
+    capacitance, loss = stand_in(design)
     values = {"code": code, "bias": bias, "vctrl": vctrl, "crest": f"{capacitance:.6g}p", "rrest": round(loss, 3),
               "tstart": f"{start:g}n", "tstop": f"{stop:g}n", "tend": f"{stop + RUN_TAIL_NS:g}n"}
     return corners.corner_deck(text, corners.signoff_corners()[corner], values)
@@ -159,9 +172,25 @@ def _spiceinit():
     return path
 
 
-def _ngspice(folder, text):
-    """ngspice on one deck in its own folder, one thread, and its output, kept beside it as run.log."""
+def finished(folder, text):
+    """Whether a folder holds a finished run of this very deck, its wave written and its output kept."""
     folder = Path(folder)
+    try:
+        same = (folder / "run.sp").read_text() == text
+    except (OSError, UnicodeDecodeError):
+        return False
+    return same and (folder / "wave.txt").is_file() and (folder / "run.log").is_file()
+
+
+def _ngspice(folder, text, reuse=False):
+    """ngspice on one deck in its own folder, one thread, and its output, kept beside it as run.log.
+
+    With reuse, a folder that already holds a finished run of the same deck gives its output again, so that a
+    study stopped part way goes on where it stopped.
+    """
+    folder = Path(folder)
+    if reuse and finished(folder, text):
+        return 0, (folder / "run.log").read_text()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(_spiceinit(), folder / ".spiceinit")
     for stale in ("wave.txt", "run.log"):
@@ -178,7 +207,7 @@ def _ngspice(folder, text):
 def run_one(folder, text, window, frequency=True):
     """One run in its own folder: the printed figures and the frequency of the settled window."""
     folder = Path(folder)
-    returncode, output = _ngspice(folder, text)
+    returncode, output = _ngspice(folder, text, reuse=True)
     if returncode != 0:
         raise StudyError(f"ngspice failed in {folder} with code {returncode}\n{output[-1500:]}")
     values = {name: float(value) for name, value in FIGURE.findall(output)}
@@ -203,7 +232,7 @@ def _name(corner, code, vctrl, bias=4):
     return f"{corner}_c{code}_v{round(1000 * vctrl)}_b{bias}"
 
 
-def study(design, corner_list=CORNERS, codes=None, workers=None):
+def study(design, corner_list=CORNERS, codes=None, workers=None, netlists=None):
     params = varactor.VaractorParams.from_design(design)
     window = window_ns(design, params)
     codes = codes if codes is not None else boundary_codes(params)
@@ -211,15 +240,15 @@ def study(design, corner_list=CORNERS, codes=None, workers=None):
     for corner in corner_list:
         for code in codes:
             for vctrl in vctrl_points(design):
-                jobs[_name(corner, code, vctrl)] = (deck(design, corner, code, vctrl, window=window, params=params),
-                                                    window)
+                jobs[_name(corner, code, vctrl)] = (deck(design, corner, code, vctrl, window=window, params=params,
+                                                         netlists=netlists), window)
     results = run_all(jobs, workers)
     return [{"corner": corner, "code": code, "vctrl": vctrl, **results[_name(corner, code, vctrl)]}
             for corner in corner_list for code in codes for vctrl in vctrl_points(design)]
 
 
 # RAMP
-def ramp_deck(design, corner, code, params=None):
+def ramp_deck(design, corner, code, params=None, netlists=None):
     """The study deck with VCTRL held below its low end until the window opens, then ramped past its high end.
 
     The ramp starts and ends RAMP_MARGIN_V outside the points, so that the gates lag every point alike, at
@@ -235,7 +264,8 @@ def ramp_deck(design, corner, code, params=None):
     if text.count(line) != 1:
         raise StudyError("study deck has no single VCTRL source line to ramp")
     text = text.replace(line, f"Vvctrl vctrl 0 PWL(0 {start:g} {hold:g}n {start:g} {hold + ramp:g}n {stop:g})\n")
-    return deck(design, corner, code, start, window=(hold, hold + ramp), params=params, text=text), hold, ramp
+    return (deck(design, corner, code, start, window=(hold, hold + ramp), params=params, text=text, netlists=netlists),
+            hold, ramp)
 
 
 def ramp_frequencies(time, wave, hold_ns, ramp_ns, points, span_v=0.01, margin_v=None):
@@ -259,8 +289,8 @@ def ramp_frequencies(time, wave, hold_ns, ramp_ns, points, span_v=0.01, margin_v
     return result
 
 
-def ramp_run(design, corner, code, folder=RUNS / "ramp"):
-    text, hold, ramp = ramp_deck(design, corner, code)
+def ramp_run(design, corner, code, folder=RUNS / "ramp", netlists=None):
+    text, hold, ramp = ramp_deck(design, corner, code, netlists=netlists)
     folder = Path(folder)
     run_one(folder, text, (hold, hold + ramp), frequency=False)
     time, wave = kvco.read_wave(folder / "wave.txt")
@@ -288,24 +318,25 @@ def _tail_from_source(text):
     return text.replace(line, "Itail tail 0 {itail}\n.param itail=1m\n")
 
 
-def _ac_control(text, points=4001, low_ghz=3.5, high_ghz=7.0):
+def _ac_control(text, points=4001, low_ghz=3.5, high_ghz=7.0, measures=()):
     """The deck with its control section replaced by an .ac of the differential tank impedance."""
     head = text[:text.index(".control")]
-    return head + (f"Iprobe tankn tankp dc 0 ac 1\n.control\nset num_threads=1\n"
+    return head + (f"Iprobe tankn tankp dc 0 ac 1\n.control\nset num_threads=1\n{RF_MODEL}"
                    f"ac lin {points} {low_ghz}g {high_ghz}g\n"
                    "let phase = ph(v(tankp) - v(tankn))\n"
                    "meas ac resonance_hz when phase=0 cross=1\n"
-                   ".endc\n.end\n")
+                   + "".join(f"{line}\n" for line in measures) + ".endc\n.end\n")
 
 
-def edge_decks(design, corner, code, vctrl, tail_ma):
+def edge_decks(design, corner, code, vctrl, tail_ma, netlists=None):
     params = varactor.VaractorParams.from_design(design)
     text = _tail_from_source(DECK.read_text())
     start, stop = window_ns(design, params)
     window = (start + EDGE_EXTRA_NS, stop + EDGE_EXTRA_NS)
-    transient = deck(design, corner, code, vctrl, window=window, params=params, text=text)
+    transient = deck(design, corner, code, vctrl, window=window, params=params, text=text, netlists=netlists)
     transient = corners.with_params(transient, {"itail": f"{tail_ma:g}m"})
-    small = deck(design, corner, code, vctrl, window=window, params=params, text=_ac_control(text), gates=False)
+    small = deck(design, corner, code, vctrl, window=window, params=params, text=_ac_control(text), gates=False,
+                 netlists=netlists)
     return corners.with_params(small, {"itail": f"{tail_ma:g}m"}), transient, window
 
 
@@ -317,11 +348,11 @@ def resonance_mhz(folder, text):
     return float(values["resonance_hz"]) / 1e6
 
 
-def edge_check(design, corner, code, vctrl, tails_ma, folder=RUNS / "edge"):
+def edge_check(design, corner, code, vctrl, tails_ma, folder=RUNS / "edge", netlists=None):
     """Small-amplitude frequency against the .ac resonance, at the smallest bench tail that oscillates."""
     runs = []
     for tail in tails_ma:
-        small, transient, window = edge_decks(design, corner, code, vctrl, tail)
+        small, transient, window = edge_decks(design, corner, code, vctrl, tail, netlists)
         name = f"tail_{round(1000 * tail)}ua"
         try:
             figures = run_one(folder / name, transient, window)
@@ -338,13 +369,13 @@ def edge_check(design, corner, code, vctrl, tails_ma, folder=RUNS / "edge"):
             "difference_pct": 100 * (edge["frequency_mhz"] / edge["resonance_mhz"] - 1)}
 
 
-def small_signal_kvco(design, corner, code, tail_ma, folder=RUNS / "small_signal"):
+def small_signal_kvco(design, corner, code, tail_ma, folder=RUNS / "small_signal", netlists=None):
     """.ac resonance at both VCTRL ends, the mean Kvco and (f/2C) dC/dV from the tank capacitance."""
     points = vctrl_points(design)
     inductance = sizing.size(design).total_nh * 1e-9
     ends = []
     for vctrl in (points[0], points[-1]):
-        small, _, _ = edge_decks(design, corner, code, vctrl, tail_ma)
+        small, _, _ = edge_decks(design, corner, code, vctrl, tail_ma, netlists)
         ends.append(resonance_mhz(folder / f"v{round(1000 * vctrl)}", small))
     capacitance = [sizing.tank_capacitance_pf(frequency * 1e6, inductance) for frequency in ends]
     span = points[-1] - points[0]
@@ -356,7 +387,7 @@ def small_signal_kvco(design, corner, code, tail_ma, folder=RUNS / "small_signal
 
 
 # BIAS CODES AT THE BAND TOP
-def code_table(design, workers=None, corner_list=CORNERS, code=0):
+def code_table(design, workers=None, corner_list=CORNERS, code=0, netlists=None):
     """Device voltages at every BIAS code, corner and VCTRL end, at the band top."""
     params = varactor.VaractorParams.from_design(design)
     window = window_ns(design, params)
@@ -366,7 +397,8 @@ def code_table(design, workers=None, corner_list=CORNERS, code=0):
         for bias in range(8):
             for vctrl in (points[0], points[-1]):
                 jobs[_name(corner, code, vctrl, bias)] = (
-                    deck(design, corner, code, vctrl, bias=bias, window=window, params=params), window)
+                    deck(design, corner, code, vctrl, bias=bias, window=window, params=params, netlists=netlists),
+                    window)
     results = run_all(jobs, workers)
     return [{"corner": corner, "code": code, "bias": bias, "vctrl": vctrl,
              **results[_name(corner, code, vctrl, bias)]}
@@ -392,28 +424,19 @@ def _without(text, *prefixes):
     return "".join(kept)
 
 
-def budget_runs(design, workers=None):
-    """Band top and bottom with each cell taken out in turn, and at the low parasitic estimate."""
+def budget_runs(design, workers=None, netlists=None, corner_list=CORNERS):
+    """Band top with the varactor taken out at each corner, and with the capbank too at ss."""
     params = varactor.VaractorParams.from_design(design)
     window = window_ns(design, params)
     points = vctrl_points(design)
     text = DECK.read_text()
     without_varactor = _without(text, "Xvar ")
     without_both = _without(text, "Xvar ", "Xbank ")
-    low = dict(design)
-    low["capbank"] = {**design["capbank"], "parasitic_ff": {**design["capbank"]["parasitic_ff"],
-                                                            "high": design["capbank"]["parasitic_ff"]["low"]}}
-    cases = {
-        "top_ss_without_varactor": deck(design, "ss", 0, points[-1], window=window, params=params,
-                                        text=without_varactor),
-        "top_ss_without_cells": deck(design, "ss", 0, points[-1], window=window, params=params, text=without_both),
-        "top_tt_without_varactor": deck(design, "tt", 0, points[-1], window=window, params=params,
-                                        text=without_varactor),
-        "top_ff_without_varactor": deck(design, "ff", 0, points[-1], window=window, params=params,
-                                        text=without_varactor),
-        "top_ss_low_parasitics": deck(low, "ss", 0, points[-1], window=window, params=params),
-        "bottom_ff_low_parasitics": deck(low, "ff", 255, points[0], window=window, params=params),
-    }
+    cases = {f"top_{corner}_without_varactor": deck(design, corner, 0, points[-1], window=window, params=params,
+                                                    text=without_varactor, netlists=netlists)
+             for corner in corner_list}
+    cases["top_ss_without_cells"] = deck(design, "ss", 0, points[-1], window=window, params=params, text=without_both,
+                                         netlists=netlists)
     return run_all({name: (text, window) for name, text in cases.items()}, workers, folder=RUNS / "budget")
 
 
@@ -490,33 +513,96 @@ def fm_sensitivity(design, points, corner="tt", target_mhz=5000.0, vctrl=0.6, nu
                                       for target in targets}}
 
 
-# BAND ENDS ON THE EXTRACTED CELLS
+# QUALITY
+Q_FREQ_GHZ = 4.6
+VARACTOR_Q_DECK = ROOT / "benches" / "varactor_q.sp"
+POINT = re.compile(r"^point \d+ vctrl (\S+) c_ff (\S+) q (\S+) loss_ms (\S+)$", re.MULTILINE)
+
+
+def _model(text, rf):
+    if text.count(RF_MODEL) != 1:
+        raise StudyError("deck does not select the RF model once")
+    return text if rf else text.replace(RF_MODEL, "")
+
+
+def varactor_quality(design, path, corner, enabled, rf=True, folder=RUNS / "quality"):
+    """Differential C and Q of one varactor netlist at Q_FREQ_GHZ over VCTRL, CAP[7] and CAP[6] both enabled or not."""
+    text = VARACTOR_Q_DECK.read_text()
+    include = ".include netlist/varactor.spice\n"
+    if text.count(include) != 1:
+        raise StudyError(f"{VARACTOR_Q_DECK} does not include the varactor once")
+    text = _model(text.replace(include, cell_netlist(path)), rf)
+    text = corners.corner_deck(text, corners.signoff_corners()[corner],
+                               {"cap7": int(enabled), "cap6": int(enabled), "freq": f"{Q_FREQ_GHZ:g}g"})
+    name = f"varactor_{Path(path).parent.name}_{corner}_{'all' if enabled else 'code0'}_{'rf' if rf else 'qs'}"
+    returncode, output = _ngspice(Path(folder) / name, text)
+    points = [tuple(float(value) for value in match) for match in POINT.findall(output)]
+    if returncode != 0 or len(points) != len(vctrl_points(design)):
+        raise StudyError(f"varactor .ac in {Path(folder) / name} gave {len(points)} points\n{output[-1500:]}")
+    return [{"vctrl": v, "c_ff": c, "q": q, "loss_ms": g} for v, c, q, g in points]
+
+
+# half-power points of the tank impedance
+HALF_POWER = ("let impedance = mag(v(tankp) - v(tankn))", "meas ac peak_ohm max impedance",
+              "let half = peak_ohm / sqrt(2)", "meas ac lower_hz when impedance=half rise=1",
+              "meas ac upper_hz when impedance=half fall=last")
+
+
+def tank_quality(design, corner, code, vctrl, rf=True, netlists=None, folder=RUNS / "quality"):
+    """Loaded Q of the tank from the half-power width of its differential impedance, with the tail at zero."""
+    text = _tail_from_source(DECK.read_text())
+    text = deck(design, corner, code, vctrl, window=(1, 2), text=_ac_control(text, 6001, 3.0, 9.0, HALF_POWER),
+                gates=False, netlists=netlists)
+    text = _model(corners.with_params(text, {"itail": 0}), rf)
+    name = f"tank_{corner}_c{code}_v{round(1000 * vctrl)}_{'rf' if rf else 'qs'}"
+    returncode, output = _ngspice(Path(folder) / name, text)
+    values = {key: float(value) for key, value in FIGURE.findall(output)}
+    missing = [key for key in ("peak_ohm", "resonance_hz", "lower_hz", "upper_hz") if key not in values]
+    if returncode != 0 or missing:
+        raise StudyError(f"tank .ac in {Path(folder) / name} gave no {', '.join(missing) or 'result'}\n"
+                         f"{output[-1500:]}")
+    if not values["lower_hz"] < values["resonance_hz"] < values["upper_hz"]:
+        raise StudyError(f"tank .ac in {Path(folder) / name} has its half-power points out of order")
+    return {"corner": corner, "code": code, "vctrl": vctrl, "rf": rf, "resonance_mhz": values["resonance_hz"] / 1e6,
+            "peak_ohm": values["peak_ohm"],
+            "q": values["resonance_hz"] / (values["upper_hz"] - values["lower_hz"])}
+
+
+def quality(design, cells, corner="ss"):
+    """Varactor and loaded tank Q with both models, and the committed against the extracted varactor."""
+    points = vctrl_points(design)
+    result = {"frequency_ghz": Q_FREQ_GHZ, "varactor": [], "tank": []}
+    sources = (("extracted", cells["netlist/varactor.spice"]), ("committed", ROOT / "netlist" / "varactor.spice"))
+    for source, path in sources:
+        for enabled in (False, True):
+            for rf in (True, False):
+                result["varactor"].append({"netlist": source, "corner": corner, "enabled": enabled, "rf": rf,
+                                           "points": varactor_quality(design, path, corner, enabled, rf)})
+    for code, vctrl in ((0, points[-1]), (0, points[0]), (255, points[0]), (255, points[-1])):
+        for rf in (True, False):
+            result["tank"].append(tank_quality(design, corner, code, vctrl, rf, cells))
+    return result
+
+
+# EXTRACTED CELLS
 EXTRACTED = ROOT / "build" / "signoff" / "hbvco" / "netlists"
 EXTRACTED_CELLS = ("xcpair", "capbank", "varactor", "biasdac", "mirror")
 
 
-def extracted_runs(design, workers=None, folder=EXTRACTED):
-    """Band ends with the netlists of signoff's last pex, and the budget point with each cell taken out."""
-    paths = {f"netlist/{cell}.spice": Path(folder) / f"{cell}.spice" for cell in EXTRACTED_CELLS}
+def snapshot(source=EXTRACTED, folder=RUNS / "cells"):
+    """Copies of the netlists of signoff's last pex run, which the next signoff run empties, by include."""
+    paths = {f"netlist/{cell}.spice": Path(source) / f"{cell}.spice" for cell in EXTRACTED_CELLS}
     missing = [str(path) for path in paths.values() if not path.is_file()]
     if missing:
         raise StudyError(f"no extracted netlist {', '.join(missing)}, run signoff run signoff/hbvco.toml "
                          f"--only drc,lvs,pex first")
-    params = varactor.VaractorParams.from_design(design)
-    window = window_ns(design, params)
-    points = vctrl_points(design)
-    text = DECK.read_text()
-    cases = {
-        "top_ss": ("ss", 0, points[-1], text),
-        "top_ss_low_end": ("ss", 0, points[0], text),
-        "top_ss_without_varactor": ("ss", 0, points[-1], _without(text, "Xvar ")),
-        "top_ss_without_cells": ("ss", 0, points[-1], _without(text, "Xvar ", "Xbank ")),
-        "bottom_ff": ("ff", 255, points[0], text),
-        "bottom_ff_high_end": ("ff", 255, points[-1], text),
-    }
-    jobs = {name: (deck(design, corner, code, vctrl, window=window, params=params, text=body, netlists=paths),
-                   window) for name, (corner, code, vctrl, body) in cases.items()}
-    return run_all(jobs, workers, folder=RUNS / "extracted")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = {}
+    for include, path in paths.items():
+        copies[include] = folder / path.name
+        shutil.copy(path, copies[include])
+    return copies
 
 
 # COMMAND
@@ -536,36 +622,43 @@ def read_part(part, folder=RUNS):
         raise StudyError(f"cannot read the {part} results {path}: {error}") from None
 
 
-PARTS = ("study", "ramp", "edge", "codes", "budget", "fm", "extracted")
+PARTS = ("study", "budget", "quality", "codes", "edge", "ramp", "fm")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tankcells.kvco_study")
     parser.add_argument("parts", nargs="*", help=f"any of {', '.join(PARTS)}, all when none is given")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the study part")
     arguments = parser.parse_args(argv)
     unknown = [part for part in arguments.parts if part not in PARTS]
     if unknown:
         parser.error(f"no part {', '.join(unknown)}, the parts are {', '.join(PARTS)}")
+    corner_list = tuple(arguments.corners.split(","))
+    if not corner_list or not set(corner_list) <= set(CORNERS):
+        parser.error(f"--corners takes some of {', '.join(CORNERS)}")
     design = sizing.load(sizing.PARAMETERS)
     RUNS.mkdir(parents=True, exist_ok=True)
     try:
+        cells = snapshot()
         for part in arguments.parts or PARTS:
             if part == "study":
-                result = study(design, workers=arguments.jobs)
+                result = study(design, corner_list, workers=arguments.jobs, netlists=cells)
             elif part == "ramp":
-                result = ramp_run(design, RAMP_CORNER, RAMP_CODE)
+                result = ramp_run(design, RAMP_CORNER, RAMP_CODE, netlists=cells)
             elif part == "edge":
-                result = {"edge": edge_check(design, EDGE_CORNER, EDGE_CODE, EDGE_VCTRL, EDGE_TAILS_MA),
-                          "small_signal": small_signal_kvco(design, EDGE_CORNER, EDGE_CODE, EDGE_TAILS_MA[-1])}
+                result = {"edge": edge_check(design, EDGE_CORNER, EDGE_CODE, EDGE_VCTRL, EDGE_TAILS_MA,
+                                             netlists=cells),
+                          "small_signal": small_signal_kvco(design, EDGE_CORNER, EDGE_CODE, EDGE_TAILS_MA[-1],
+                                                            netlists=cells)}
             elif part == "codes":
-                result = code_table(design, arguments.jobs)
-            elif part == "extracted":
-                result = extracted_runs(design, arguments.jobs)
+                result = code_table(design, arguments.jobs, netlists=cells)
+            elif part == "quality":
+                result = quality(design, cells)
             elif part == "fm":
                 result = fm_sensitivity(design, read_part("study"), workers=arguments.jobs)
             else:
-                result = budget_runs(design, arguments.jobs)
+                result = budget_runs(design, arguments.jobs, netlists=cells)
             (RUNS / f"{part}.json").write_text(json.dumps(result, indent=1, default=float))
             print(f"wrote {RUNS / part}.json")
     except (StudyError, kvco.KvcoError, corners.CornerError, sizing.SizingError) as error:

@@ -78,3 +78,65 @@ def read_devices(text, cell, models):
     if not devices:
         raise NetlistError(f"subcircuit {cell} has no devices")
     return devices
+
+
+# PARALLEL MERGE
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _instance_key(words, number):
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5:
+        raise NetlistError(f"line {number}: a MOS line needs four nets and a model: {' '.join(words)}")
+    values = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.lower().split("=", 1)
+            if key in values:
+                raise NetlistError(f"line {number}: {key}= given twice")
+            values[key] = value
+    count = spice_number(values.pop("m", "1"))
+    if count < 1 or count != int(count):
+        raise NetlistError(f"line {number}: m={count:g} is not a whole number of at least 1")
+    return (tuple(positional), tuple(sorted(values.items()))), int(count)
+
+
+def merge_parallel(text):
+    """The netlist with each subcircuit's identical MOS lines, same nets and parameters, as one line with m=.
+
+    Identical instances in parallel are exactly one instance of m of them on the kit's models, the RF model's
+    gate resistance included, while ngspice evaluates them once.
+    """
+    lines = text.splitlines()
+    merged = []
+    group = None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword.startswith("+"):
+            raise NetlistError(f"line {number}: continuation lines are not read")
+        if keyword == ".subckt":
+            if group is not None:
+                raise NetlistError(f"line {number}: .subckt inside .subckt")
+            group = {}
+            merged.append(line)
+            continue
+        if keyword == ".ends":
+            if group is None:
+                raise NetlistError(f"line {number}: .ends without .subckt")
+            for (nets, values), (name, count) in group.items():
+                extra = "".join(f" {key}={value}" for key, value in values)
+                multiplier = f" m={count}" if count > 1 else ""
+                merged.append(f"{name} {' '.join(nets)}{extra}{multiplier}")
+            group = None
+            merged.append(line)
+            continue
+        if group is not None and keyword.startswith("x") and any(word.lower() in MOS for word in words[1:]):
+            key, count = _instance_key(words, number)
+            name, before = group.get(key, (words[0], 0))
+            group[key] = (name, before + count)
+            continue
+        merged.append(line)
+    if group is not None:
+        raise NetlistError("subcircuit without .ends")
+    return "\n".join(merged) + "\n"

@@ -12,8 +12,11 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 SWITCH_L_UM = 0.13
 L_MIN_UM = 0.13
+# keep the varactor's channel short and its fingers narrow for Q on the kit's RF model
+L_MAX_UM = 0.2
 FINGER_MIN_UM = 0.3
-# Magic keeps one MOS instance for each gate finger
+FINGER_MAX_UM = 2.0
+# Count simulated lines, since the decks merge a group's identical fingers into one line with m=
 MOS_BUDGET = 24
 ENABLES = ("CAP[7]", "CAP[6]")
 SIDES = (("P", "TANKP"), ("N", "TANKN"))
@@ -186,6 +189,8 @@ class VaractorParams:
     # CHECKS
     def _check_sizes(self):
         _at_least(self.l_um, L_MIN_UM, "varactor.l_um")
+        if self.l_um > L_MAX_UM + 1e-9:
+            raise sizing.SizingError(f"varactor.l_um {self.l_um:g} um is over {L_MAX_UM:g} um")
         _at_least(self.resistor_width_um, tech.rule("Rppd_a"), "varactor.resistor_width_um")
         _at_least(self.resistor_segment_um, tech.rule("Rppd_a"), "varactor.resistor_segment_um")
         _at_least(self.switch_um, FINGER_MIN_UM, "varactor.switch_um")
@@ -237,6 +242,8 @@ class VaractorParams:
             if group.resistor_segments < 1:
                 raise sizing.SizingError(f"{label}: resistor_segments must be at least 1")
             _at_least(group.finger_um, FINGER_MIN_UM, f"{label}: finger_um")
+            if group.finger_um > FINGER_MAX_UM + 1e-9:
+                raise sizing.SizingError(f"{label}: finger_um {group.finger_um:g} um is over {FINGER_MAX_UM:g} um")
             _mim_side(group.coupling_um, f"{label}: coupling_um")
 
     def _check_use(self):
@@ -282,9 +289,20 @@ class VaractorParams:
 
     # DEVICES
     def varactor(self, group, side):
+        """The group's PMOS of one side as placed, one PCell of all its fingers."""
         well = self.well_net(group)
         return Mos(f"MV{group.name}{side}", PMOS, group.finger_um, self.l_um, group.fingers, well,
                    self.gate_net(group, side), well, well)
+
+    def varactor_fingers(self, group, side):
+        """The same PMOS as netlisted, one line a finger, since the gate bar contacts each finger.
+
+        The RF model puts its rgo on each instance line whatever the finger count, so a line of many fingers
+        would load the gate with more resistance than the drawn bar has.
+        """
+        placed = self.varactor(group, side)
+        return [Mos(f"{placed.name}{index}", PMOS, group.finger_um, self.l_um, 1, placed.drain, placed.gate,
+                    placed.source, placed.bulk) for index in range(1, group.fingers + 1)]
 
     def coupling(self, group, side):
         tank = dict(SIDES)[side]
@@ -322,7 +340,8 @@ class VaractorParams:
         return mims + [self.decoupling(well) for well in self.divided_wells()]
 
     def transistors(self):
-        devices = [self.varactor(group, side) for side, _ in SIDES for group in self.groups]
+        devices = [finger for side, _ in SIDES for group in self.groups
+                   for finger in self.varactor_fingers(group, side)]
         for switch in self.switches:
             devices.extend(self.switch_devices(switch))
         return devices
@@ -334,6 +353,11 @@ class VaractorParams:
         return resistors
 
     def instances(self):
+        """MOS lines of a simulation, each group's side merged into one and each switch device one."""
+        return 2 * len(self.groups) + sum(len(self.switch_devices(switch)) for switch in self.switches)
+
+    def fingers(self):
+        """MOS instances of Magic's extraction, one a finger."""
         return sum(device.fingers for device in self.transistors())
 
 
@@ -505,14 +529,15 @@ def _build_half(layout, params, inner, straps):
         gate = _gate_bar(cell, placed)
 
         # WELL TIE
-        tap_length = max(device.finger_um, 1.0)
-        tap_top = placed.bottom + tap_length
-        _place(cell, "ntap1", {"w": "1u", "l": f"{tap_length:g}u"}, tap_left, placed.bottom)
-        bar = (tap_top + 0.3, tap_top + 0.6)
+        # Run the ntap along the whole row, since a long row's far end would be out of an end tap's latch-up reach
+        bar = (placed.top + 0.3, placed.top + 0.6)
+        strip_bottom = round(bar[1] + TAP_GAP_UM, 6)
+        strip_width = _grid(tap_left + 1.0 - placed.active_left)
+        _place(cell, "ntap1", {"w": f"{strip_width:g}u", "l": "1u"}, placed.active_left, strip_bottom)
+        tap_top = strip_bottom + 1.0
         for strip in placed.strips:
-            draw.box(cell, "Metal1.drawing", strip[0], placed.top - 0.3, strip[1], bar[1])
-        draw.box(cell, "Metal1.drawing", tap_left + 0.08, tap_top - 0.5, tap_left + 0.92, bar[1])
-        draw.box(cell, "Metal1.drawing", placed.strips[0][0], bar[0], tap_left + 0.92, bar[1])
+            draw.box(cell, "Metal1.drawing", strip[0], placed.top - 0.3, strip[1], strip_bottom + 0.5)
+        draw.box(cell, "Metal1.drawing", placed.strips[0][0], bar[0], tap_left + 0.92, strip_bottom + 0.5)
         draw.box(cell, "NWell.drawing", placed.active_left - WELL_MARGIN_UM, placed.bottom - WELL_MARGIN_UM,
                  well_right, tap_top + WELL_MARGIN_UM)
 

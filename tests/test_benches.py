@@ -58,3 +58,38 @@ def test_open_tank_fails(tank):
 def test_garbled_tank_parameters_fail():
     with pytest.raises(corners.CornerError, match="llead"):
         corners.tank_params(".param lbond=0.4n\n.param rbond=0.3\n")
+
+
+# RF MODEL
+TANK_CELLS = ("xcpair", "capbank", "varactor")
+RF_DECKS = [path for path in sorted(Path("benches").glob("*.sp"))
+            if any(f"netlist/{cell}.spice" in path.read_text() for cell in TANK_CELLS)]
+
+
+def test_every_tank_cell_deck_is_listed():
+    assert {path.name for path in RF_DECKS} == {"capmono.sp", "kvco_study.sp", "pair_startup.sp", "varactor_q.sp"}
+
+
+@pytest.mark.parametrize("path", RF_DECKS, ids=lambda path: path.name)
+def test_tank_deck_runs_the_rf_model(path):
+    assert corners.runs_rf_model(path.read_text())
+
+
+def test_study_decks_run_the_rf_model():
+    from tankcells import kvco_study, startup
+    design = sizing.load(sizing.PARAMETERS)
+    small, transient, _ = kvco_study.edge_decks(design, "tt", 0, 0.6, 1.0)
+    decks = [kvco_study.deck(design, "ss", 0, 1.0), kvco_study.ramp_deck(design, "tt", 0)[0], small, transient,
+             startup.deck("ss", "top")]
+    assert all(corners.runs_rf_model(text) for text in decks)
+
+
+@pytest.mark.parametrize("text", [
+    ".control\ntran 1p 1n\n.endc\n",
+    ".control\nalterparam sg13_lv_pmos rfmode=1\nreset\ntran 1p 1n\n.endc\n",
+    ".control\ntran 1p 1n\n" + corners.RF_MODEL + ".endc\n",
+    "no control section\n",
+    ".control\n" + corners.RF_MODEL + "op\n.endc\n.control\nac lin 1 1g 1g\n.endc\n",
+], ids=["none", "pmos only", "after the analysis", "no control", "second section without"])
+def test_deck_without_the_rf_model_is_seen(text):
+    assert not corners.runs_rf_model(text)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tankcells import kvco_doc, kvco_study
+from tankcells import kvco_doc, kvco_study, sizing
 
 VCTRL = [0.2, 0.3, 0.4]
 
@@ -128,3 +128,30 @@ def test_missing_part_fails(tmp_path):
     (tmp_path / "ramp.json").write_text("{garbled")
     with pytest.raises(kvco_study.StudyError, match="cannot read the ramp"):
         kvco_study.read_part("ramp", tmp_path)
+
+
+def synthetic_study(corners=("ss", "ff")):
+    """Codes 0 and 255 at each VCTRL step, with every figure of a study point."""
+    rows = []
+    for corner in corners:
+        for code, base in ((0, 5600.0), (255, 4500.0)):
+            for index in range(9):
+                rows.append({"corner": corner, "code": code, "vctrl": round(0.2 + 0.1 * index, 1),
+                             "frequency_mhz": base + 20.0 * index + index * index, "amplitude_v": 1.0,
+                             "core_ma": 3.6, "tail_node_v": 0.5, "vgd_max_v": 1.3, "vgs_max_v": 1.2,
+                             "switch_max_v": 1.2, "gate_low_v": -1.4, "gate_high_v": 1.0})
+    return rows
+
+
+def test_report_of_the_study_alone_names_what_did_not_run():
+    text, compared, check, measured = kvco_doc.render({"study": synthetic_study()}, sizing.load(sizing.PARAMETERS))
+    assert text.count("Not run on this design") == 5
+    assert compared is None and check is None
+    assert set(measured) == {"ss", "ff"}
+    assert "tank at ss, ff with the extracted" in text
+    assert kvco_doc.failures(compared, check) == []
+
+
+def test_report_without_the_study_fails():
+    with pytest.raises(kvco_doc.ReportError, match="study part has not run"):
+        kvco_doc.render({}, sizing.load(sizing.PARAMETERS))

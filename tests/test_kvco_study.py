@@ -53,10 +53,10 @@ def test_vctrl_range_off_the_step_is_refused(design):
 
 # GATE TIME CONSTANT
 def test_time_constant_of_group_a_by_hand(design):
-    # 12 um of rppd 0.5 um wide, a 28.3 um MIM and two 12/1 um fingers
+    # 12 um of rppd 0.5 um wide, a 35.1 um MIM and 80 fingers of 2/0.15 um
     resistance = 254.0 * 12 / 0.5 + 140.0
-    coupling = 1.5 * 28.3 ** 2 + 0.04 * 4 * 28.3
-    device = 12.5 * 2 * 12.0 * 1.0
+    coupling = 1.5 * 35.1 ** 2 + 0.04 * 4 * 35.1
+    device = 12.5 * 80 * 2.0 * 0.15
     assert resistance == pytest.approx(6236.0)
     assert kvco_study.gate_time_constants_ns(design)["A"] == pytest.approx(
         resistance * (coupling + device) * 1e-6, rel=1e-9)
@@ -82,12 +82,12 @@ GROUP_STEP = """Gate bias step of varactor group A
 Vdd vdd 0 1.2
 Vtank tank 0 1.2
 Vctrl ctrl 0 PWL(0 0.6 1n 0.6 1.001n 0.7)
-XC tank gate cap_cmim w=28.3u l=28.3u
-XM vdd gate vdd vdd sg13_lv_pmos w=24u l=1u ng=2
+XC tank gate cap_cmim w=35.1u l=35.1u
+XM vdd gate vdd vdd sg13_lv_pmos w=2u l=0.15u ng=1 m=80
 XR gate ctrl 0 rppd w=0.5u l=12u
 .control
 set num_threads=1
-tran 10p 80n
+tran 10p 100n
 meas tran t63 when v(gate)=0.6632 rise=1
 let tau_ns = (t63 - 1.001e-9) * 1e9
 print tau_ns
@@ -146,10 +146,30 @@ def test_deck_refuses_a_template_without_gate_measures(design):
         kvco_study.deck(design, "tt", 0, 0.6, text=text)
 
 
-def test_stand_in_loss_gives_the_loaded_q(design):
-    capacitance, loss = kvco_study.stand_in(design, "ss")
-    assert capacitance == pytest.approx((0.585 - 0.098) * 1.04)
-    assert loss * 2 * math.pi * 5e9 * capacitance * 1e-12 == pytest.approx(18.0)
+def test_stand_in_is_the_pads_and_buffers_at_every_corner(design):
+    # 27 fF, and 4150 ohm of pad loss beside 2 x 2360 ohm of buffer loss, all differential
+    for corner in ("tt", "ss", "ff"):
+        capacitance, loss = kvco_study.stand_in(design)
+        assert capacitance == pytest.approx(0.027)
+        assert loss == pytest.approx(1 / (1 / 4150 + 1 / 4720))
+        assert 2200 < loss < 2220
+
+
+@pytest.mark.parametrize("key, value, message", [("stand_in_ff", 0.0, "stand_in_ff"),
+                                                 ("pad_loss_ohm", -1.0, "pad_loss_ohm"),
+                                                 ("buffer_loss_ohm", "2k", "buffer_loss_ohm")])
+def test_bad_stand_in_is_refused(design, key, value, message):
+    changed = copy.deepcopy(design)
+    changed["kvco"][key] = value
+    with pytest.raises(sizing.SizingError, match=message):
+        kvco_study.stand_in(changed)
+
+
+def test_missing_stand_in_is_refused(design):
+    changed = copy.deepcopy(design)
+    del changed["kvco"]["pad_loss_ohm"]
+    with pytest.raises(sizing.SizingError, match="pad_loss_ohm"):
+        kvco_study.stand_in(changed)
 
 
 def test_taking_out_a_missing_cell_is_refused():
@@ -285,3 +305,39 @@ def test_part_with_a_non_finite_number_fails(tmp_path, constant):
     (tmp_path / "edge.json").write_text(f'{{"difference_pct": {constant}}}')
     with pytest.raises(kvco_study.StudyError, match=f"edge results .*edge.json: {constant} in place of a number"):
         kvco_study.read_part("edge", tmp_path)
+
+
+# REUSE
+def test_finished_run_of_the_same_deck_is_reused(tmp_path):
+    (tmp_path / "run.sp").write_text("deck\n")
+    (tmp_path / "wave.txt").write_text("0 0\n")
+    (tmp_path / "run.log").write_text("amplitude_v = 1.0\n")
+    assert kvco_study.finished(tmp_path, "deck\n")
+    assert kvco_study._ngspice(tmp_path, "deck\n", reuse=True) == (0, "amplitude_v = 1.0\n")
+
+
+@pytest.mark.parametrize("missing", ["run.sp", "wave.txt", "run.log"])
+def test_unfinished_or_other_run_is_not_reused(tmp_path, missing):
+    for name, text in (("run.sp", "deck\n"), ("wave.txt", "0 0\n"), ("run.log", "figures\n")):
+        if name != missing:
+            (tmp_path / name).write_text(text)
+    assert not kvco_study.finished(tmp_path, "deck\n")
+    (tmp_path / "run.sp").write_text("deck\n")
+    (tmp_path / "wave.txt").write_text("0 0\n")
+    (tmp_path / "run.log").write_text("figures\n")
+    assert not kvco_study.finished(tmp_path, "other deck\n")
+
+
+# QUALITY
+def test_loaded_q_against_the_peak_impedance_by_hand(design, tmp_path):
+    # a parallel tank at resonance has Q = R / (omega L), with L the whole bondwire and leads
+    run = kvco_study.tank_quality(design, "ss", 255, 0.2, folder=tmp_path)
+    inductance = sizing.size(design).total_nh * 1e-9
+    hand = run["peak_ohm"] / (2 * math.pi * run["resonance_mhz"] * 1e6 * inductance)
+    assert run["q"] == pytest.approx(hand, rel=0.03)
+    assert 5 < run["q"] < 50
+
+
+def test_quality_deck_without_the_rf_model_is_refused():
+    with pytest.raises(kvco_study.StudyError, match="RF model once"):
+        kvco_study._model(".control\ntran 1p 1n\n.endc\n", False)

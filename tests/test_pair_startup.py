@@ -37,8 +37,8 @@ def runs(design, sized):
     decks = {f"{corner}_{end}": deck(corner, end) for corner in CORNERS for end in startup.ENDS}
     decks.update({
         "hand": ideal(deck(), 2e-3),
-        "below": ideal(deck(), 1.25e-3),
-        "above": ideal(deck(), 1.27e-3),
+        "below": ideal(deck(), 1.34e-3),
+        "above": ideal(deck(), 1.36e-3),
         "small_kick": ideal(deck(kick=1e-18), 2e-3),
         "heavy_p": ideal(deck().replace("Ctank tankp", "Cside tankp 0 200f\nCtank tankp"), 2e-3),
         "heavy_n": ideal(deck().replace("Ctank tankp", "Cside tankn 0 200f\nCtank tankp"), 2e-3),

@@ -35,7 +35,15 @@ def netlisted_resistors(listed):
 # DEVICE LIST
 def test_placed_transistors_equal_netlisted(built):
     _, cell, listed = built
-    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_transistors(listed))
+    assert (sorted(inventory.by_finger(inventory.placed_devices(cell)))
+            == sorted(inventory.by_finger(inventory.netlisted_transistors(listed))))
+
+
+def test_varactor_netlisted_one_line_a_finger(built, params):
+    _, _, listed = built
+    fingers = [device for device in listed if device[0].startswith("MV")]
+    assert len(fingers) == params.fingers() - 5 * len(params.switches)
+    assert {(w_um, l_um, count) for _, _, w_um, l_um, count in fingers} == {(2.0, params.l_um, 1)}
 
 
 def test_placed_resistors_equal_netlisted(built, params):
@@ -59,50 +67,52 @@ def test_no_multiplier_on_any_instance():
     assert " m=" not in open("netlist/varactor.spice").read()
 
 
-@pytest.mark.parametrize("name", ["XMVAP ", "XRGFN ", "XCCBN ", "XMK7 "])
+@pytest.mark.parametrize("name", ["XMVAP1 ", "XMVDN6 ", "XRGFN ", "XCCBN ", "XMK7 "])
 def test_missing_device_is_seen(built, params, name):
     _, cell, _ = built
     text = build.varactor_netlist(params)
     shorter = "\n".join(line for line in text.splitlines() if not line.startswith(name))
     assert shorter != text
     listed = netlist.read_devices(shorter, "varactor", MODELS)
-    placed = (sorted(inventory.placed_devices(cell)), sorted(inventory.placed_resistors(cell)), placed_mims(cell))
-    netlisted = (sorted(inventory.netlisted_transistors(listed)), netlisted_resistors(listed),
+    placed = (sorted(inventory.by_finger(inventory.placed_devices(cell))), sorted(inventory.placed_resistors(cell)),
+              placed_mims(cell))
+    netlisted = (sorted(inventory.by_finger(inventory.netlisted_transistors(listed))), netlisted_resistors(listed),
                  sorted(w_um for _, model, w_um, _, _ in listed if model == "cap_cmim"))
     assert placed != netlisted
 
 
 def test_garbled_netlist_line_is_refused(params):
-    text = build.varactor_netlist(params).replace(" l=1u ng=", " ng=", 1)
+    text = build.varactor_netlist(params).replace(" l=0.15u ng=", " ng=", 1)
     with pytest.raises(netlist.NetlistError, match="l= missing"):
         netlist.read_devices(text, "varactor", MODELS)
 
 
 # INSTANCE BUDGET
-def test_placed_fingers_stay_in_the_budget(built, params):
+def test_placed_fingers_and_simulated_lines(built, params):
     _, cell, _ = built
     fingers = sum(device[3] for device in inventory.placed_devices(cell))
-    assert fingers == params.instances() <= varactor.MOS_BUDGET
+    assert fingers == params.fingers()
+    assert params.instances() == 2 * len(params.groups) + 5 * len(params.switches) <= varactor.MOS_BUDGET
 
 
-def with_fingers(params, switches, fingers):
-    """The design's groups on the given switches, the first group's fingers raised until the count is met."""
+def with_groups(params, switches, count):
+    """The design's groups on the given switches, the last one repeated under new names until count are there."""
     enables = {switch.enable for switch in switches}
-    groups = [dataclasses.replace(group, bias=group.bias if group.bias in enables else "VCTRL", fingers=1)
+    groups = [dataclasses.replace(group, bias=group.bias if group.bias in enables else "VCTRL")
               for group in params.groups]
-    groups[0] = dataclasses.replace(groups[0], fingers=fingers - len(groups) + 1)
-    return dataclasses.replace(params, switches=tuple(switches), groups=tuple(groups))
+    extra = [dataclasses.replace(groups[-1], name=f"{groups[-1].name}{index}") for index in range(count - len(groups))]
+    return dataclasses.replace(params, switches=tuple(switches), groups=tuple(groups[:count] + extra))
 
 
 def test_budget_met_exactly(params):
-    # 2 x 7 fingers and two enable bits of 5 devices
-    assert with_fingers(params, params.switches, 7).instances() == varactor.MOS_BUDGET
+    # 2 x 7 group lines and two enable bits of 5 devices
+    assert with_groups(params, params.switches, 7).instances() == varactor.MOS_BUDGET
 
 
 def test_budget_passed_by_one_refused(params):
-    # 2 x 10 fingers and one enable bit of 5 devices
+    # 2 x 10 group lines and one enable bit of 5 devices
     with pytest.raises(sizing.SizingError, match="25 MOS instances, over the budget of 24"):
-        with_fingers(params, params.switches[1:], 10)
+        with_groups(params, params.switches[1:], 10)
 
 
 # VCTRL
@@ -178,28 +188,30 @@ def test_every_port_is_labelled(built, params):
 
 
 def test_ports_follow_the_switches(params):
-    alone = with_fingers(params, params.switches[1:], 6)
+    alone = with_groups(params, params.switches[1:], 6)
     assert alone.ports() == ("TANKP", "TANKN", "VCTRL", "CAP[7]", "VDD", "VSS")
-    assert with_fingers(params, (), 6).ports() == ("TANKP", "TANKN", "VCTRL", "VDD", "VSS")
+    assert with_groups(params, (), 6).ports() == ("TANKP", "TANKN", "VCTRL", "VDD", "VSS")
     assert params.ports() == ("TANKP", "TANKN", "VCTRL", "CAP[7]", "CAP[6]", "VDD", "VSS")
 
 
 # RANGE ENDS
 def other_end(params):
-    """Three wells, no enable bit, two fingers a group and the ends of the size ranges."""
+    """Three wells, no enable bit, the longest channel and the ends of the size ranges."""
     wells = (varactor.Well("WA", 0, 0, 0.0), varactor.Well("WB", 8, 8, 30.0), varactor.Well("WC", 1, 2, 10.0))
-    sizes = [(20.0, 25.0, 8), (4.0, 8.0, 1), (20.0, 25.0, 2), (12.0, 8.0, 7), (4.0, 16.0, 4), (20.0, 25.0, 5)]
-    groups = tuple(varactor.Group(name, wells[index % 3].name, "VCTRL", 2, finger, coupling, segments)
-                   for index, (name, (finger, coupling, segments)) in enumerate(zip("ABCDEF", sizes)))
-    return dataclasses.replace(params, l_um=0.5, wells=wells, switches=(), groups=groups)
+    sizes = [(2.0, 100, 40.0, 8), (1.0, 1, 8.0, 1), (2.0, 4, 25.0, 2), (0.5, 30, 8.0, 7), (1.5, 2, 16.0, 4),
+             (2.0, 60, 25.0, 5)]
+    groups = tuple(varactor.Group(name, wells[index % 3].name, "VCTRL", fingers, finger, coupling, segments)
+                   for index, (name, (finger, fingers, coupling, segments)) in enumerate(zip("ABCDEF", sizes)))
+    return dataclasses.replace(params, l_um=varactor.L_MAX_UM, wells=wells, switches=(), groups=groups)
 
 
 def test_other_end_of_the_ranges_builds(params, tmp_path):
     other = other_end(params)
     build.write_varactor(other, tmp_path, tmp_path)
     layout, cell, listed = inventory.read_built(tmp_path, "varactor", MODELS)
-    assert other.instances() == varactor.MOS_BUDGET
-    assert sorted(inventory.placed_devices(cell)) == sorted(inventory.netlisted_transistors(listed))
+    assert other.instances() == 12
+    assert (sorted(inventory.by_finger(inventory.placed_devices(cell)))
+            == sorted(inventory.by_finger(inventory.netlisted_transistors(listed))))
     assert sorted(inventory.placed_resistors(cell)) == netlisted_resistors(listed)
 
 
@@ -209,7 +221,7 @@ def spine(params, groups):
 
 
 @pytest.mark.parametrize("field, values", [("coupling_um", (8.0, 25.0)), ("resistor_segments", (1, 8)),
-                                           ("fingers", (1, 2))])
+                                           ("fingers", (10, 90))])
 def test_rows_align_on_the_largest_group_in_either_order(params, field, values):
     first, second = (dataclasses.replace(params.groups[index], **{field: value})
                      for index, value in zip((0, 1), values))
@@ -241,7 +253,7 @@ REFUSALS = [
     ("no fingers", lambda d: group(d, "A").update(fingers=0), "fingers must be at least 1"),
     ("fingers as text", lambda d: group(d, "A").update(fingers="1"), "fingers must be an integer"),
     ("no resistor segment", lambda d: group(d, "A").update(resistor_segments=0), "resistor_segments must be"),
-    ("finger off the grid", lambda d: group(d, "A").update(finger_um=10.005), "no multiple of 10 nm"),
+    ("finger off the grid", lambda d: group(d, "A").update(finger_um=1.005), "no multiple of 10 nm"),
     ("group twice", lambda d: group(d, "B").update(name="a"), "group A is listed twice"),
     ("well twice", lambda d: well(d, "WB").update(name="WA"), "well WA is listed twice"),
     ("group name", lambda d: group(d, "B").update(name="B-1"), "a group name is a letter"),
@@ -260,6 +272,8 @@ REFUSALS = [
     ("no well", lambda d: d["varactor"].update(well=[]), "varactor.well lists no well"),
     ("well garbled", lambda d: well(d, "WB").pop("decoupling_um"), "WB: missing parameter decoupling_um"),
     ("short gate", lambda d: d["varactor"].update(l_um=0.12), "varactor.l_um 0.12 um is under the kit's 0.13"),
+    ("long gate", lambda d: d["varactor"].update(l_um=0.21), "varactor.l_um 0.21 um is over 0.2 um"),
+    ("wide finger", lambda d: group(d, "B").update(finger_um=2.01), "group B: finger_um 2.01 um is over 2 um"),
     ("narrow resistor", lambda d: d["varactor"].update(resistor_width_um=0.49), "under the kit's 0.5"),
 ]
 
@@ -274,6 +288,7 @@ def test_bad_parameter_refused(change, message):
 
 @pytest.mark.parametrize("key, value, accepted", [
     ("finger_um", 0.3, True), ("finger_um", 0.29, False),
+    ("finger_um", 2.0, True), ("finger_um", 2.01, False),
     ("coupling_um", 1.14, True), ("coupling_um", 1.13, False),
     ("coupling_um", 75.0, True), ("coupling_um", 75.01, False),
 ])
