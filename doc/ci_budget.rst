@@ -45,12 +45,17 @@ The start-up deck with the committed pair, ``biasdac`` and ``mirror`` netlists (
 Varactor
 --------
 
-Magic extracts 24 MOS instances from ``varactor`` (14 varactor fingers, four transmission-gate devices, two park switches and four inverter devices), 13 cap_cmim and 63 rppd segments, at the budget of 24. The cell adds no bench to CI. Its drc, lvs and pex run with the other cells.
+Magic extracts 348 MOS instances from ``varactor`` (338 varactor fingers of 2 um and ten switch and inverter devices), 13 cap_cmim and 63 rppd segments. The decks merge identical lines into one with ``m=`` (varactor note), which leaves 36 MOS lines of the extracted cell and 22 of the committed one, against the budget of 24 simulated lines. The extracted lines stay apart where Magic gives a row's outer fingers other drain and source areas. The cell adds no bench to CI. Its drc, lvs and pex run with the other cells.
 
 Kvco study
 ----------
 
-The study runs outside CI. One point of ``benches/kvco_study.sp`` on the committed netlists runs 39.1 ns at 1 ps steps. Two runs of the ss point at code 0 and 1.0 V under ``farm-bench`` took 60.6 and 67.6 s of CPU on one thread and 342 MiB, while the test suite shared the machine. The whole ``make kvco-study`` is 216 study points, 48 code-table points, 11 budget and FM points, 6 extracted points, the edge runs and one ramp of 1.72 us. On 8 cores shared with other work, the study part took about 46 minutes of wall time on 6 jobs, and the ramp just under an hour on one.
+The study runs outside CI, on the extracted cells with identical MOS fingers merged (10 pair, 34 capbank, 36 varactor, 21 ``biasdac`` and 8 ``mirror`` lines), the kit's RF model and ``.options klu``. One point runs 51.1 ns at 1 ps steps, since the window opens three of group A's 13.4 ns time constants after the kick.
+
+* CPU. The ss point at code 0 and 1.0 V, run again from its study folder under ``farm-bench -n 1``, took 489 s of CPU and 3342 MiB at its peak on one thread, while the code table shared the machine. A 12 ns run of the same point took 96.5 s of CPU with KLU and 528.1 s with ngspice's default solver, both while the study shared the machine. The frequency of its window from 6 to 12 ns was 6930.027 MHz in both, within 0.001 MHz, so every study deck uses KLU. With ``reltol=1e-4`` in place of the study's ``1e-3`` the same run took 219 s, and the frequency moved by 0.35 MHz.
+* The RF model costs most of it, the varactor's the most. The same 12 ns run took 32 s with every device on the default model and 88 s with only the varactor on the default model, against 219 s with every device on the RF model, all at ``reltol=1e-4``.
+* Memory. Each run keeps every node's wave, so 7 runs side by side fill most of the 24 GiB.
+* Wall time. The study part at ss and ff, 144 points on 7 jobs, took 2 hours 20 minutes of wall time while other work shared the eighth core, about 6.8 minutes of wall time a point.
 
 This landing's CI
 -----------------

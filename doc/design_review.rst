@@ -289,7 +289,7 @@ Found while the varactor groups were searched, drawn and studied. The figures ar
      - Two wells 0.55 V apart, VDD and a divided well, each group split over both, and large couplings so that the swing spreads each group's slope. The top of VCTRL at ss leans on the VDD well's groups alone, since no well can sit above VDD.
      - The Kvco study at every corner.
    * - V2
-     - Groups A, C and E on VDD reach 1.57 V gate to well at ff at VCTRL 0.2 V, 0.08 V under the rating.
+     - Groups A, C and E on VDD reach 1.57 V gate to well at ff at VCTRL 0.2 V, 0.08 V under the rating. With the 0.15 um varactor on the RF model and the 27 fF stand-in, the extracted tank reaches 1.646 V there, 4 mV under it.
      - medium
      - None yet. A larger coupling widens the slope but adds to the gate swing.
      - The Kvco study's device voltages. The block's device-voltage row, held open on ``signoff/pending``.

@@ -182,7 +182,7 @@ def _quality_section(quality):
     table = [["Netlist", "Groups", "Model", "Q at 0.2 V", "Q at 1.0 V", "Least Q", "at (V)", "C at 0.2 V (fF)",
               "C at 1.0 V (fF)"]]
     for run in quality["varactor"]:
-        points = run["points"]
+        points = sorted(run["points"], key=lambda point: point["vctrl"])
         least = min(points, key=lambda point: point["q"])
         table.append([run["netlist"], "all" if run["enabled"] else "code 0", "RF" if run["rf"] else "default",
                       f"{points[0]['q']:.1f}", f"{points[-1]['q']:.1f}", f"{least['q']:.1f}", f"{least['vctrl']:.1f}",

@@ -155,3 +155,15 @@ def test_report_of_the_study_alone_names_what_did_not_run():
 def test_report_without_the_study_fails():
     with pytest.raises(kvco_doc.ReportError, match="study part has not run"):
         kvco_doc.render({}, sizing.load(sizing.PARAMETERS))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_varactor_q_in_either_order(order):
+    points = [{"vctrl": 0.2, "c_ff": 300.0, "q": 35.0, "loss_ms": 0.2},
+              {"vctrl": 0.6, "c_ff": 280.0, "q": 21.5, "loss_ms": 0.25},
+              {"vctrl": 1.0, "c_ff": 250.0, "q": 30.0, "loss_ms": 0.2}]
+    quality = {"frequency_ghz": 4.6, "tank": [],
+               "varactor": [{"netlist": "extracted", "enabled": True, "rf": True, "points": points[::order]}]}
+    text = "\n".join(kvco_doc._quality_section(quality))
+    row = next(line for line in text.splitlines() if line.startswith("extracted"))
+    assert row.split()[3:8] == ["35.0", "30.0", "21.5", "0.6", "300.0"]

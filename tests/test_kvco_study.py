@@ -341,3 +341,15 @@ def test_loaded_q_against_the_peak_impedance_by_hand(design, tmp_path):
 def test_quality_deck_without_the_rf_model_is_refused():
     with pytest.raises(kvco_study.StudyError, match="RF model once"):
         kvco_study._model(".control\ntran 1p 1n\n.endc\n", False)
+
+
+def test_varactor_quality_of_a_missing_netlist_fails(design, tmp_path):
+    with pytest.raises(kvco_study.StudyError, match="cannot read netlist"):
+        kvco_study.varactor_quality(design, tmp_path / "none.spice", "ss", True, folder=tmp_path)
+
+
+def test_garbled_netlist_for_the_study_fails(tmp_path):
+    garbled = tmp_path / "cell.spice"
+    garbled.write_text(".subckt cell A B\nX0 A B sg13_lv_nmos w=1u l=0.13u\n.ends cell\n")
+    with pytest.raises(kvco_study.StudyError, match="four nets and a model"):
+        kvco_study.cell_netlist(garbled)
