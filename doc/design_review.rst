@@ -24,7 +24,7 @@ Findings of the first review
      - A varactor gate on the tank swings across the C-V minimum, and its large-signal slope falls to zero near 1.0 V per side.
      - high
      - Gates AC-coupled through cap_cmim and biased from VCTRL through rppd, wells and sources at VDD.
-     - The large-signal Kvco study (Kvco note) at tt, ss and ff, which runs the drawn groups with AC-coupled gates at codes 0 and 255 and both sides of each group boundary. Its slopes stay between 100 and 400 MHz/V at every studied point. Kvco bench on the block in build step 6.
+     - The large-signal Kvco study (Kvco note) at tt, ss and ff, which runs the drawn groups with AC-coupled gates at codes 0 and 255 and both sides of each group boundary. Two of its slopes fall under 100 MHz/V, 93 and 99.6 MHz/V at ss, codes 255 and 191, 0.9 to 1.0 V, so the kvco row stays open. Kvco bench on the block in build step 6.
    * - 3
      - The Kvco window was budgeted on the limits, but the bench measures codes 0 and 255, which spread wider over the corners. f cubed then takes most of the 4:1 window.
      - high
